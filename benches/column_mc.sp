@@ -1,0 +1,169 @@
+column_mc bench: every cell written to its inverse and read, with mismatch
+* ============================================================================
+* column_mc.sp    flips, write time and sense margin under mismatch
+* ============================================================================
+* The sign-off tool draws one mismatch sample a run.  A checkerboard is
+* written first (accesses 0 to 15), then every cell is written to its
+* inverse (16 to 31) and read back (32 to 47).
+
+.include ../spice/column.spice
+.include ../spice/column_ref.spice
+.include ../build/netlist/row_decoder.spice
+.include ../build/netlist/control_driver.spice
+.include ../build/stimulus/flips.spice
+.include column_fixture.spice
+
+.param vdd=1.4
+.tran 50p {stop_time}
+.save v(vdd) v(sae_o) v(dout) v(dout_ref) v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb) v(xcol.cvdd)
++ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
++ v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb)
++ v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb)
++ v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb) v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb)
++ v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb) v(xcol.xcell14.q) v(xcol.xcell14.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb)
++ v(xref.xcell0.q) v(xref.xcell0.qb) v(xref.xcell1.q) v(xref.xcell1.qb) v(xref.xcell2.q) v(xref.xcell2.qb) v(xref.xcell3.q) v(xref.xcell3.qb)
++ v(xref.xcell4.q) v(xref.xcell4.qb) v(xref.xcell5.q) v(xref.xcell5.qb) v(xref.xcell6.q) v(xref.xcell6.qb) v(xref.xcell7.q) v(xref.xcell7.qb)
++ v(xref.xcell8.q) v(xref.xcell8.qb) v(xref.xcell9.q) v(xref.xcell9.qb) v(xref.xcell10.q) v(xref.xcell10.qb) v(xref.xcell11.q) v(xref.xcell11.qb)
++ v(xref.xcell12.q) v(xref.xcell12.qb) v(xref.xcell13.q) v(xref.xcell13.qb) v(xref.xcell14.q) v(xref.xcell14.qb) v(xref.xcell15.q) v(xref.xcell15.qb)
+
+.control
+run
+meas tran supply find v(vdd) at=access0
+let half = supply / 2
+let step = 20p
+linearize
+
+* ----------------------------------------------------------------------------
+* Cell states at the end of every access
+* ----------------------------------------------------------------------------
+* A flip is counted once, when a cell is first seen holding the wrong value;
+* what it then holds is expected from there on.  Cells not yet written by the
+* checkerboard hold their power-up value and are not judged.
+
+let read_flips = 0
+let unselected_flips = 0
+let write_failures = 0
+let ref_flips = 0
+let known = vector(16) * 0
+let expected = vector(16) * 0
+let ref_expected = vector(16) * 0
+let k = 0
+while k < 48
+  let word = k % 16
+  let reading = k ge 32
+  let first_pass = k lt 16
+  let data = (word + 1 - first_pass) % 2
+  let at = floor((access$&k + 39n) / step + 0.5)
+  if reading = 0
+    let expected[word] = data
+    let ref_expected[word] = data
+    let known[word] = 1
+  end
+  let i = 0
+  while i < 16
+    if known[i] = 1
+      let state = v(xcol.xcell$&i.q)[at] gt v(xcol.xcell$&i.qb)[at]
+      if state ne expected[i]
+        if reading
+          let read_flips = read_flips + 1
+        else
+          if i = word
+            let write_failures = write_failures + 1
+          else
+            let unselected_flips = unselected_flips + 1
+          end
+        end
+        echo "flip: access $&k cell $&i holds $&state"
+        let expected[i] = state
+      end
+      let state = v(xref.xcell$&i.q)[at] gt v(xref.xcell$&i.qb)[at]
+      if state ne ref_expected[i]
+        let ref_flips = ref_flips + 1
+        let ref_expected[i] = state
+      end
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Write time of each inverting write (accesses 16 to 31)
+* ----------------------------------------------------------------------------
+* Complete once the nodes have crossed and the node written low is under 20%
+* of VDD, from the wordline rising through half VDD.  A write that never
+* completes within its wordline cycle counts as the whole 5 ns window.
+
+let write_ns = 0
+let k = 16
+while k < 32
+  let word = k - 16
+  let data = (word + 1) % 2
+  let from = access$&k + 14n
+  let to = access$&k + 21n
+  meas tran wordline when v(wl$&word)=half rise=1 from=$&from to=$&to
+  let low = v(xcol.xcell$&word.q)
+  let high = v(xcol.xcell$&word.qb)
+  if data = 1
+    let low = v(xcol.xcell$&word.qb)
+    let high = v(xcol.xcell$&word.q)
+  end
+  let done = (high gt low) * (low lt 0.2 * supply)
+  let first = floor(wordline / step + 0.5)
+  let last = first + 250
+  let pending = 250 - mean(done[first,last - 1]) * 250
+  let this_ns = pending * step * 1e9
+  if this_ns gt write_ns
+    let write_ns = this_ns
+  end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Reads (accesses 32 to 47): sense margin and output
+* ----------------------------------------------------------------------------
+
+let sense_mv = 1e6
+let ref_sense_mv = 1e6
+let read_errors = 0
+let ref_read_errors = 0
+let k = 32
+while k < 48
+  let word = k - 32
+  let data = (word + 1) % 2
+  let sign = 2 * data - 1
+  let from = access$&k + 19n
+  let to = access$&k + 26n
+  meas tran enable when v(sae_o)=half rise=1 from=$&from to=$&to
+  let at = floor(enable / step + 0.5)
+  let margin = 1000 * sign * (v(xcol.bl)[at] - v(xcol.blb)[at])
+  let ref_margin = 1000 * sign * (v(xref.bl)[at] - v(xref.blb)[at])
+  if margin lt sense_mv
+    let sense_mv = margin
+  end
+  if ref_margin lt ref_sense_mv
+    let ref_sense_mv = ref_margin
+  end
+  let capture = floor((access$&k + 30n) / step + 0.5)
+  if (v(dout)[capture] gt half) ne data
+    let read_errors = read_errors + 1
+  end
+  if (v(dout_ref)[capture] gt half) ne data
+    let ref_read_errors = ref_read_errors + 1
+  end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Lowest cell supply over the inverting writes
+* ----------------------------------------------------------------------------
+
+let from = floor(access16 / step)
+let to = floor(access32 / step)
+let cvdd_min_v = vecmin(v(xcol.cvdd)[from,to])
+
+print read_flips write_ns unselected_flips sense_mv read_errors
+print write_failures cvdd_min_v ref_flips ref_sense_mv ref_read_errors
+.endc
+.end
