@@ -34,7 +34,7 @@ Xwrite     bl blb din cs vdd vss write_driver_ref
 Xsense     bl blb sae dout vdd vss sense_amp
 
 * estimated wires, removed once the column is drawn; the lines that this
-* column lacks (pc_b, eq_b, cs_b) end on its own wire stubs
-Xwires bl blb vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc pc_b_stub eq_b_stub cs cs_b_stub sae din dout vss column_wires
+* column lacks (pc_b, eq_b, cs_b) are grounded
+Xwires bl blb vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc vss vss cs vss sae din dout vss column_wires
 
 .ends column_ref
