@@ -2,9 +2,9 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 * ============================================================================
 * column_mc.sp    flips, write time and sense margin under mismatch
 * ============================================================================
-* The sign-off tool draws one mismatch sample a run.  A checkerboard is
-* written first (accesses 0 to 15), then every cell is written to its
-* inverse (16 to 31) and read back (32 to 47).
+* The sign-off tool draws one mismatch sample a run.  Both columns start
+* from a checkerboard set by .ic, every cell is written to its inverse
+* (accesses 0 to 15) and read back (16 to 31).
 
 .include ../spice/column.spice
 .include ../spice/column_ref.spice
@@ -31,57 +31,62 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 run
 meas tran supply find v(vdd) at=access0
 let half = supply / 2
-let step = 20p
 linearize
+let step = time[1] - time[0]
+let window = floor(5n / step + 0.5)
 
 * ----------------------------------------------------------------------------
-* Cell states at the end of every access
+* Cell states at the start and at the end of every access
 * ----------------------------------------------------------------------------
 * A flip is counted once, when a cell is first seen holding the wrong value;
-* what it then holds is expected from there on.  Cells not yet written by the
-* checkerboard hold their power-up value and are not judged.
+* what it then holds is expected from there on.  A cell that lost its
+* starting value before the first access counts as an unselected flip.
 
 let read_flips = 0
 let unselected_flips = 0
 let write_failures = 0
 let ref_flips = 0
-let known = vector(16) * 0
-let expected = vector(16) * 0
-let ref_expected = vector(16) * 0
-let k = 0
-while k < 48
-  let word = k % 16
-  let reading = k ge 32
-  let first_pass = k lt 16
-  let data = (word + 1 - first_pass) % 2
-  let at = floor((access$&k + 39n) / step + 0.5)
-  if reading = 0
-    let expected[word] = data
-    let ref_expected[word] = data
-    let known[word] = 1
+let expected = vector(16) % 2
+let ref_expected = vector(16) % 2
+let k = -1
+while k < 32
+  if k lt 0
+    let word = -1
+    let writing = 0
+    let at = floor(access0 / step + 0.5)
+  else
+    let word = k % 16
+    let writing = k lt 16
+    let at = floor((access$&k + 39n) / step + 0.5)
+  end
+  if writing
+    let expected[word] = (word + 1) % 2
+    let ref_expected[word] = (word + 1) % 2
   end
   let i = 0
   while i < 16
-    if known[i] = 1
-      let state = v(xcol.xcell$&i.q)[at] gt v(xcol.xcell$&i.qb)[at]
-      if state ne expected[i]
-        if reading
-          let read_flips = read_flips + 1
+    let state = v(xcol.xcell$&i.q)[at] gt v(xcol.xcell$&i.qb)[at]
+    if state ne expected[i]
+      if writing
+        if i = word
+          let write_failures = write_failures + 1
         else
-          if i = word
-            let write_failures = write_failures + 1
-          else
-            let unselected_flips = unselected_flips + 1
-          end
+          let unselected_flips = unselected_flips + 1
         end
-        echo "flip: access $&k cell $&i holds $&state"
-        let expected[i] = state
+      else
+        if k lt 0
+          let unselected_flips = unselected_flips + 1
+        else
+          let read_flips = read_flips + 1
+        end
       end
-      let state = v(xref.xcell$&i.q)[at] gt v(xref.xcell$&i.qb)[at]
-      if state ne ref_expected[i]
-        let ref_flips = ref_flips + 1
-        let ref_expected[i] = state
-      end
+      echo "flip: access $&k cell $&i holds $&state"
+      let expected[i] = state
+    end
+    let state = v(xref.xcell$&i.q)[at] gt v(xref.xcell$&i.qb)[at]
+    if state ne ref_expected[i]
+      let ref_flips = ref_flips + 1
+      let ref_expected[i] = state
     end
     let i = i + 1
   end
@@ -89,16 +94,16 @@ while k < 48
 end
 
 * ----------------------------------------------------------------------------
-* Write time of each inverting write (accesses 16 to 31)
+* Write time of each inverting write (accesses 0 to 15)
 * ----------------------------------------------------------------------------
 * Complete once the nodes have crossed and the node written low is under 20%
 * of VDD, from the wordline rising through half VDD.  A write that never
 * completes within its wordline cycle counts as the whole 5 ns window.
 
 let write_ns = 0
-let k = 16
-while k < 32
-  let word = k - 16
+let k = 0
+while k < 16
+  let word = k
   let data = (word + 1) % 2
   let from = access$&k + 14n
   let to = access$&k + 21n
@@ -111,8 +116,8 @@ while k < 32
   end
   let done = (high gt low) * (low lt 0.2 * supply)
   let first = floor(wordline / step + 0.5)
-  let last = first + 250
-  let pending = 250 - mean(done[first,last - 1]) * 250
+  let last = first + window
+  let pending = window - mean(done[first,last - 1]) * window
   let this_ns = pending * step * 1e9
   if this_ns gt write_ns
     let write_ns = this_ns
@@ -121,16 +126,16 @@ while k < 32
 end
 
 * ----------------------------------------------------------------------------
-* Reads (accesses 32 to 47): sense margin and output
+* Reads (accesses 16 to 31): sense margin and output
 * ----------------------------------------------------------------------------
 
 let sense_mv = 1e6
 let ref_sense_mv = 1e6
 let read_errors = 0
 let ref_read_errors = 0
-let k = 32
-while k < 48
-  let word = k - 32
+let k = 16
+while k < 32
+  let word = k - 16
   let data = (word + 1) % 2
   let sign = 2 * data - 1
   let from = access$&k + 19n
@@ -159,8 +164,8 @@ end
 * Lowest cell supply over the inverting writes
 * ----------------------------------------------------------------------------
 
-let from = floor(access16 / step)
-let to = floor(access32 / step)
+let from = floor(access0 / step)
+let to = floor(access16 / step)
 let cvdd_min_v = vecmin(v(xcol.cvdd)[from,to])
 
 print read_flips write_ns unselected_flips sense_mv read_errors

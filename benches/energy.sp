@@ -11,7 +11,7 @@ energy bench: write and read energy of the assisted and reference columns
 .include column_fixture.spice
 
 .param vdd=1.8
-.tran 20p {stop_time}
+.tran 50p {stop_time}
 .save v(vdd) i(vcolumn) i(vreference) i(vdecoder) i(vdd)
 + i(vpc_column) i(vpc_b_column) i(veq_b_column) i(vcs_column) i(vcs_b_column) i(vsae_column)
 + i(vpc_ref) i(vcs_ref) i(vsae_ref) i(vdin_column) i(vdin_ref)
@@ -31,13 +31,13 @@ foreach line pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column 
 end
 
 * ----------------------------------------------------------------------------
-* Sums over the 16 flipping writes (accesses 16 to 31) and the 16 reads
+* Sums over the 16 flipping writes (accesses 0 to 15) and the 16 reads
 * ----------------------------------------------------------------------------
 * Supply currents flow out of the source's positive node, so they enter
 * negative.
 
-foreach first 16 32
-  if $first = 16
+foreach first 0 16
+  if $first = 0
     set phase = write
   else
     set phase = read

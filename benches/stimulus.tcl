@@ -30,12 +30,10 @@ proc sequence {name} {
             }
         }
         flips {
-            # a checkerboard, its inverse, then every word read back
+            # the inverse of the starting checkerboard, then every word read
             set accesses {}
-            foreach data {0 1} {
-                for {set word 0} {$word < 16} {incr word} {
-                    lappend accesses [list write $word [expr {($word + $data) % 2}]]
-                }
+            for {set word 0} {$word < 16} {incr word} {
+                lappend accesses [list write $word [expr {($word + 1) % 2}]]
             }
             for {set word 0} {$word < 16} {incr word} {
                 lappend accesses [list read $word]
@@ -153,5 +151,18 @@ set n 0
 foreach start $starts {
     puts ".csparam access$n=$start"
     incr n
+}
+if {$name eq "flips"} {
+    # Word w starts holding w mod 2.  The supply ramps from zero, so the
+    # stored side starts a few hundred millivolts up and the cell resolves to
+    # it as the supply rises.
+    puts "\n* starting checkerboard in both columns"
+    foreach column {xcol xref} {
+        for {set word 0} {$word < 16} {incr word} {
+            set high [expr {$word % 2 ? "q" : "qb"}]
+            set low  [expr {$word % 2 ? "qb" : "q"}]
+            puts ".ic v($column.xcell$word.$high)=0.3 v($column.xcell$word.$low)=0"
+        }
+    }
 }
 puts ".param stop_time=[nanoseconds [expr {$first + [llength $rows] * $cycle + 1e-9}]]"

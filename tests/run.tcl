@@ -63,7 +63,7 @@ check "stimulus: read after 200 ns idle at 460 ns" {[regexp {\.csparam access5=4
 check "stimulus: cs rises in cycle 3 of the first write" {[regexp {Vcs cs_src 0 PWL\(0 0 20n 0 75n 0 75.15n \{vdd\}} $text]}
 check "stimulus: pre held high through the ramp" {[regexp {Vpre pre_src 0 PWL\(0 0 20n \{vdd\} 60n \{vdd\} 60.15n 0} $text]}
 set text [exec tclsh [file join $root benches stimulus.tcl] flips]
-check "stimulus: 48 accesses in the flip sequence" {[regexp {\.csparam access47=1940n} $text] && ![regexp {access48} $text]}
+check "stimulus: 32 accesses in the flip sequence" {[regexp {\.csparam access31=1300n} $text] && ![regexp {access32} $text]}
 check "stimulus: unknown sequence fails" {[catch {exec tclsh [file join $root benches stimulus.tcl] nokit}]}
 
 puts "$passed passed, $failed failed"
