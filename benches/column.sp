@@ -11,6 +11,10 @@ column bench: reads after opposite data and after idle
 .include column_fixture.spice
 
 .param vdd=1.8
+
+* Trapezoidal integration rings on the currents of switched capacitive
+* lines, so the probe charges and fast edges are integrated with Gear.
+.option method=gear
 .tran 50p {stop_time}
 .save v(wl3) v(wl12) v(sae_o) v(eq_b) v(cs_o) v(dout) v(dout_ref) v(vdd)
 + v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb)

@@ -4,7 +4,9 @@
 * Included by the column, energy and column_mc benches after their stimulus.
 * The assisted column and the reference column hang on one control driver
 * and one row decoder, each column on its own supply, and every control line
-* reaches each column through a zero-volt probe.
+* reaches each column through a zero-volt probe.  The reference column takes
+* its pc from a second control driver with sae held low, because the assisted
+* column's pc also falls while sae is high.
 
 * ----------------------------------------------------------------------------
 * Supplies, ramped from zero
@@ -36,6 +38,8 @@ Rdin   din_src   din   1k
 * ----------------------------------------------------------------------------
 
 Xcontrol eq wl_en sae cs pre pc pc_b eq_b cs_o cs_b sae_o wl_en_o vdd vss control_driver
+Xcontrol_ref eq wl_en vss cs pre pc_full pc_b_full eq_b_full cs_o_full cs_b_full
++ sae_o_full wl_en_o_full vdd vss control_driver
 Xdecoder a0 a1 a2 a3 wl_en_o wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss row_decoder
 
 * ----------------------------------------------------------------------------
@@ -49,7 +53,7 @@ Vcs_column    cs_o  cs_column    0
 Vcs_b_column  cs_b  cs_b_column  0
 Vsae_column   sae_o sae_column   0
 Vdin_column   din   din_column   0
-Vpc_ref       pc    pc_ref       0
+Vpc_ref       pc_full pc_ref     0
 Vcs_ref       cs_o  cs_ref       0
 Vsae_ref      sae_o sae_ref      0
 Vdin_ref      din   din_ref      0
@@ -69,6 +73,7 @@ Xref wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc_re
 * column pitch of wire each: 16 or 17 column loads on every line in all.
 
 Cpc_rest   pc    vss 22f
+Cpc_full   pc_full vss 22f
 Cpc_b_rest pc_b  vss 13f
 Ceq_b_rest eq_b  vss 40f
 Ccs_rest   cs_o  vss 50f

@@ -14,6 +14,10 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 .include column_fixture.spice
 
 .param vdd=1.4
+
+* Trapezoidal integration rings on the currents of switched capacitive
+* lines, so the probe charges and fast edges are integrated with Gear.
+.option method=gear
 .tran 50p {stop_time}
 .save v(vdd) v(sae_o) v(dout) v(dout_ref) v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb) v(xcol.cvdd)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
@@ -33,6 +37,56 @@ meas tran supply find v(vdd) at=access0
 let half = supply / 2
 linearize
 let step = time[1] - time[0]
+
+* cell nodes by index, since a node name cannot carry a substituted index
+let col_q0 = v(xcol.xcell0.q)
+let col_qb0 = v(xcol.xcell0.qb)
+let ref_state0 = v(xref.xcell0.q) - v(xref.xcell0.qb)
+let col_q1 = v(xcol.xcell1.q)
+let col_qb1 = v(xcol.xcell1.qb)
+let ref_state1 = v(xref.xcell1.q) - v(xref.xcell1.qb)
+let col_q2 = v(xcol.xcell2.q)
+let col_qb2 = v(xcol.xcell2.qb)
+let ref_state2 = v(xref.xcell2.q) - v(xref.xcell2.qb)
+let col_q3 = v(xcol.xcell3.q)
+let col_qb3 = v(xcol.xcell3.qb)
+let ref_state3 = v(xref.xcell3.q) - v(xref.xcell3.qb)
+let col_q4 = v(xcol.xcell4.q)
+let col_qb4 = v(xcol.xcell4.qb)
+let ref_state4 = v(xref.xcell4.q) - v(xref.xcell4.qb)
+let col_q5 = v(xcol.xcell5.q)
+let col_qb5 = v(xcol.xcell5.qb)
+let ref_state5 = v(xref.xcell5.q) - v(xref.xcell5.qb)
+let col_q6 = v(xcol.xcell6.q)
+let col_qb6 = v(xcol.xcell6.qb)
+let ref_state6 = v(xref.xcell6.q) - v(xref.xcell6.qb)
+let col_q7 = v(xcol.xcell7.q)
+let col_qb7 = v(xcol.xcell7.qb)
+let ref_state7 = v(xref.xcell7.q) - v(xref.xcell7.qb)
+let col_q8 = v(xcol.xcell8.q)
+let col_qb8 = v(xcol.xcell8.qb)
+let ref_state8 = v(xref.xcell8.q) - v(xref.xcell8.qb)
+let col_q9 = v(xcol.xcell9.q)
+let col_qb9 = v(xcol.xcell9.qb)
+let ref_state9 = v(xref.xcell9.q) - v(xref.xcell9.qb)
+let col_q10 = v(xcol.xcell10.q)
+let col_qb10 = v(xcol.xcell10.qb)
+let ref_state10 = v(xref.xcell10.q) - v(xref.xcell10.qb)
+let col_q11 = v(xcol.xcell11.q)
+let col_qb11 = v(xcol.xcell11.qb)
+let ref_state11 = v(xref.xcell11.q) - v(xref.xcell11.qb)
+let col_q12 = v(xcol.xcell12.q)
+let col_qb12 = v(xcol.xcell12.qb)
+let ref_state12 = v(xref.xcell12.q) - v(xref.xcell12.qb)
+let col_q13 = v(xcol.xcell13.q)
+let col_qb13 = v(xcol.xcell13.qb)
+let ref_state13 = v(xref.xcell13.q) - v(xref.xcell13.qb)
+let col_q14 = v(xcol.xcell14.q)
+let col_qb14 = v(xcol.xcell14.qb)
+let ref_state14 = v(xref.xcell14.q) - v(xref.xcell14.qb)
+let col_q15 = v(xcol.xcell15.q)
+let col_qb15 = v(xcol.xcell15.qb)
+let ref_state15 = v(xref.xcell15.q) - v(xref.xcell15.qb)
 let window = floor(5n / step + 0.5)
 
 * ----------------------------------------------------------------------------
@@ -65,7 +119,9 @@ while k < 32
   end
   let i = 0
   while i < 16
-    let state = v(xcol.xcell$&i.q)[at] gt v(xcol.xcell$&i.qb)[at]
+    let q = col_q$&i
+    let qb = col_qb$&i
+    let state = q[at] gt qb[at]
     if state ne expected[i]
       if writing
         if i = word
@@ -83,7 +139,8 @@ while k < 32
       echo "flip: access $&k cell $&i holds $&state"
       let expected[i] = state
     end
-    let state = v(xref.xcell$&i.q)[at] gt v(xref.xcell$&i.qb)[at]
+    let difference = ref_state$&i
+    let state = difference[at] gt 0
     if state ne ref_expected[i]
       let ref_flips = ref_flips + 1
       let ref_expected[i] = state
@@ -108,11 +165,11 @@ while k < 16
   let from = access$&k + 14n
   let to = access$&k + 21n
   meas tran wordline when v(wl$&word)=half rise=1 from=$&from to=$&to
-  let low = v(xcol.xcell$&word.q)
-  let high = v(xcol.xcell$&word.qb)
+  let low = col_q$&word
+  let high = col_qb$&word
   if data = 1
-    let low = v(xcol.xcell$&word.qb)
-    let high = v(xcol.xcell$&word.q)
+    let low = col_qb$&word
+    let high = col_q$&word
   end
   let done = (high gt low) * (low lt 0.2 * supply)
   let first = floor(wordline / step + 0.5)

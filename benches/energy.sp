@@ -11,6 +11,10 @@ energy bench: write and read energy of the assisted and reference columns
 .include column_fixture.spice
 
 .param vdd=1.8
+
+* Trapezoidal integration rings on the currents of switched capacitive
+* lines, so the probe charges and fast edges are integrated with Gear.
+.option method=gear
 .tran 50p {stop_time}
 .save v(vdd) i(vcolumn) i(vreference) i(vdecoder) i(vdd)
 + i(vpc_column) i(vpc_b_column) i(veq_b_column) i(vcs_column) i(vcs_b_column) i(vsae_column)

@@ -7,6 +7,10 @@ vassist_sram macro supply power with alternating reads and writes
 
 .param vdd=1.8
 
+* Trapezoidal integration rings on the currents of switched capacitive
+* lines, so the probe charges and fast edges are integrated with Gear.
+.option method=gear
+
 * ----------------------------------------------------------------------------
 * Supply, clock and reset
 * ----------------------------------------------------------------------------
@@ -26,8 +30,9 @@ Creset    rst 0                10f
 * Sequencer
 * ----------------------------------------------------------------------------
 
-Ainputs [clk rst dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
-+ dout6 dout5 dout4 dout3 dout2 dout1 dout0] [clk_d rst_d dout15_d dout14_d
+Aclock  [clk rst] [clk_d rst_d] logic_edge
+Ainputs [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
++ dout6 dout5 dout4 dout3 dout2 dout1 dout0] [dout15_d dout14_d
 + dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d
 + dout4_d dout3_d dout2_d dout1_d dout0_d] logic_in
 
@@ -53,6 +58,9 @@ Astatus [errors2_d errors1_d errors0_d done_d window_d]
 * A middle input level reads as unknown, so a dout that never settles reaches
 * the checker as X instead of a guessed bit.
 .model sequencer  d_cosim    simulation="ivlng" sim_args=["$ROOT/build/cosim/power_top.vvp"] delay=300p
+* The clock and reset see one threshold: a 0 to X step is a posedge in the
+* sequencer, so a band of X on the clock would step it twice an edge.
+.model logic_edge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model logic_in   adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p
 .model logic_out  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model status_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p

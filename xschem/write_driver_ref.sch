@@ -44,18 +44,18 @@ C {lab_pin.sym} 400 200 0 0 {name=l18 lab=din_b}
 C {lab_pin.sym} 440 170 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 440 200 0 1 {name=l20 lab=vdd}
 T {same drive as the assisted driver} 500 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M_BLP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M_BLP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l21 lab=bl}
 C {lab_pin.sym} 820 200 0 0 {name=l22 lab=cs_b}
 C {lab_pin.sym} 860 170 0 1 {name=l23 lab=bl_up}
 C {lab_pin.sym} 860 200 0 1 {name=l24 lab=vdd}
-T {enable, series with data device} 920 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M_BLN2 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {enable, narrowest, in series with the wider data device} 920 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M_BLN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l25 lab=bl}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=cs}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=bl_down}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vss}
-T {enable, series with data device} 80 380 0 0 0.25 0.25 {}
+T {enable, narrowest, in series with the wider data device} 80 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=M_BLN1 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 370 0 1 {name=l29 lab=bl_down}
 C {lab_pin.sym} 400 400 0 0 {name=l30 lab=din_b}
@@ -68,18 +68,18 @@ C {lab_pin.sym} 820 400 0 0 {name=l34 lab=din}
 C {lab_pin.sym} 860 370 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 860 400 0 1 {name=l36 lab=vdd}
 T {same drive as the assisted driver} 920 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M_BBP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M_BBP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l37 lab=blb}
 C {lab_pin.sym} -20 600 0 0 {name=l38 lab=cs_b}
 C {lab_pin.sym} 20 570 0 1 {name=l39 lab=blb_up}
 C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vdd}
-T {enable, series with data device} 80 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=M_BBN2 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {enable, narrowest, in series with the wider data device} 80 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=M_BBN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 570 0 1 {name=l41 lab=blb}
 C {lab_pin.sym} 400 600 0 0 {name=l42 lab=cs}
 C {lab_pin.sym} 440 630 0 1 {name=l43 lab=blb_down}
 C {lab_pin.sym} 440 600 0 1 {name=l44 lab=vss}
-T {enable, series with data device} 500 580 0 0 0.25 0.25 {}
+T {enable, narrowest, in series with the wider data device} 500 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=M_BBN1 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l45 lab=blb_down}
 C {lab_pin.sym} 820 600 0 0 {name=l46 lab=din}

@@ -1,0 +1,79 @@
+.. ===========================================================================
+.. design_review.rst    findings of the plan review and their cover
+.. ===========================================================================
+
+Design review of the plan
+=========================
+
+The plan was reviewed against the specification and the locked limits before
+any circuit was drawn.  Each finding below is a case that was worked through
+and failed; the table gives the fix taken into the design and the run that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's section fs is slow NMOS with fast PMOS and section sf the
+       reverse, so read stability judged at "fs" would be judged at the easy
+       skew.
+     - High
+     - Corners are named by skew: snfp_1v40_m40C on section fs and
+       fnsp_1v40_85C on section sf.  The mismatch rows use them.
+     - devices bench, project rows skew_* at every corner
+   * - R2
+     - The rows on the extracted column would pass on the schematic with
+       estimated wires.
+     - High
+     - Until the column is drawn, access_time and the column_mc rows run on
+       the schematic with the wire estimate, and a pending row says so.
+     - signoff/pending (column layout); open until the column is drawn
+   * - R3
+     - On the vdd pin alone the ratio is about 0.61 to 0.66, but the column
+       drives six control lines where the reference drives three.
+     - High
+     - write_ratio counts the charge delivered into each control line while
+       it rises.  The vdd-pin ratio and each line's share are printed beside
+       it.
+     - energy bench
+   * - R4
+     - An extracted assisted column against an estimated reference compares
+       unlike bitlines.
+     - Medium
+     - The reference column keeps the same wire estimate as the assisted
+       column until both are drawn and extracted.
+     - signoff/pending (reference column layout); open until it is drawn
+   * - R5
+     - At ss, -40 C and 1.4 V a pfet_01v8 equalizer stalls with the pair 0.3
+       to 0.5 V apart, and an L = 0.15 um lvt sense input may not resolve at a
+       0.7 V common mode.
+     - High
+     - Equalizer pfet_01v8_lvt 0.84/0.35 um with two cycles of equalization;
+       sense inputs nfet_01v8_lvt 1.5/0.5 um.
+     - column bench, bitline levels at wordline rise and at sense enable
+   * - R6
+     - The precharger fighting the equalizer, an unresolved precharger after
+       idle, and eq_b against cs switching on one edge.
+     - High
+     - Dead cycle 0; reset and idle hold pre high; control_driver gates
+       cs_o and wl_en_o with the buffered eq_b line and eq_b with pc.
+     - column bench, read after 200 ns of idle and overlap_ps
+   * - R7
+     - A constant or a model fitted on the compared run meets 15% without
+       modelling anything.
+     - High
+     - The model computes each delay from its own block runs.
+     - signoff/pending (model); open until the model is built
+   * - R8
+     - The macro at every corner, 60 mismatch samples and faults rerun at
+       every corner can exceed the CI time.
+     - Medium
+     - column_mc starts from .ic; faults aim at single-run rows; each bench's
+       minutes come from a measured run.
+     - README, table of runs

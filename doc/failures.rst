@@ -1,0 +1,56 @@
+.. ===========================================================================
+.. failures.rst    design failures met on the way, with cause and fix
+.. ===========================================================================
+
+Design failures
+===============
+
+Each entry gives what was run, what failed, the cause and the fix.  Figures
+are from the schematic with the estimated wire loads.
+
+1. Sense amplifier does not decide at the slow cold corner
+----------------------------------------------------------
+
+Run: column bench at ss, 1.4 V, -40 C.  Both reads of a 1 returned 0, and
+dout never moved in any read: the reads of 0 passed only because dout
+already held 0.  The reference column, whose high bitline stays at VDD, read
+correctly with the same sense amplifier.
+
+Cause: after equalization the high bitline of the assisted column stays at
+half VDD (0.65 V at sense enable) while the other falls to ground.  An
+nfet_01v8_lvt of 1.5/0.5 um conducts about 1 uA at that gate voltage at ss
+and -40 C, and the latch firing kicks the floating bitline down by a further
+60 mV.  The StrongARM output had fallen only to 0.73 V when sae fell 5 ns
+later, so the SR latch never set.
+
+Fix: control_driver holds pc low and pc_b high while sae is high as well as
+while pre is high.  The precharger's cross-coupled pair then latches the
+bitline pair to the rails from a differential of about 650 mV, and the sense
+amplifier sees a full-swing input within the first nanosecond.  The
+reference column takes its pc from a second control driver with sae held
+low, so its own read is unchanged.  After the fix the column bench at the
+same corner reads all four words correctly with access_ns 5.05.
+
+2. Control-line charges inflated by trapezoidal ringing
+-------------------------------------------------------
+
+Run: energy bench at tt, 1.8 V, with the transistor control driver.  The
+charge into eq_b came out at 48 fC a read, ten times its gate and wire load,
+and write_ratio at 1.18.
+
+Cause: with trapezoidal integration the current through each zero-volt
+probe of a stiffly driven capacitive line rings from step to step.  Taking
+only the positive part of that current rectifies the ringing.
+
+Fix: the column, energy, column_mc, macro and power benches integrate with
+Gear (method=gear).  The same line then takes 2.8 fC (5.0 fJ).
+
+3. Singular matrix on the reference column's spare wire nodes
+-------------------------------------------------------------
+
+Run: column bench at tt.  The reference column's wire estimate left pc_b,
+eq_b and cs_b on stub nodes joined only by capacitors, which made the
+operating point singular.
+
+Fix: the reference column grounds the wire estimate's pins for the lines
+that it does not have.
