@@ -39,12 +39,21 @@ while n < 6
   let to = start + 21n
   let capture = start + 30n
   let expected = n % 2
+  * a failed measure keeps its old value, so both are preset
+  let twl = -1
+  let tsae = -1
   if expected = 1
     meas tran twl when v(wl12)=half rise=1 from=$&from to=$&to
   else
     meas tran twl when v(wl3)=half rise=1 from=$&from to=$&to
   end
   meas tran tsae when v(sae_o)=half rise=1 from=$&from to=$&capture
+  if twl lt 0 or tsae lt 0
+    echo "column: read $&n has no wordline or sense enable edge"
+    let read_errors = read_errors + 1
+    let twl = start + 15n
+    let tsae = start + 20n
+  end
   meas tran bl_wl find v(xcol.bl) at=twl
   meas tran blb_wl find v(xcol.blb) at=twl
   meas tran bl_sae find v(xcol.bl) at=tsae

@@ -33,10 +33,16 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 
 .control
 run
-meas tran supply find v(vdd) at=access0
-let half = supply / 2
+
+* Every later vector lives in the linearized plot.
 linearize
 let step = time[1] - time[0]
+meas tran supply find v(vdd) at=access0
+let half = supply / 2
+
+* A measure that fails keeps its old value, so each is preset to -1 and a
+* failure turns the figures it feeds into failing values.
+let failed = 0
 
 * cell nodes by index, since a node name cannot carry a substituted index
 let col_q0 = v(xcol.xcell0.q)
@@ -164,7 +170,12 @@ while k < 16
   let data = (word + 1) % 2
   let from = access$&k + 14n
   let to = access$&k + 21n
+  let wordline = -1
   meas tran wordline when v(wl$&word)=half rise=1 from=$&from to=$&to
+  if wordline lt 0
+    let failed = failed + 1
+    let wordline = access$&k + 15n
+  end
   let low = col_q$&word
   let high = col_qb$&word
   if data = 1
@@ -197,7 +208,12 @@ while k < 32
   let sign = 2 * data - 1
   let from = access$&k + 19n
   let to = access$&k + 26n
+  let enable = -1
   meas tran enable when v(sae_o)=half rise=1 from=$&from to=$&to
+  if enable lt 0
+    let failed = failed + 1
+    let enable = access$&k + 20n
+  end
   let at = floor(enable / step + 0.5)
   let margin = 1000 * sign * (v(xcol.bl)[at] - v(xcol.blb)[at])
   let ref_margin = 1000 * sign * (v(xref.bl)[at] - v(xref.blb)[at])
@@ -224,6 +240,13 @@ end
 let from = floor(access0 / step)
 let to = floor(access16 / step)
 let cvdd_min_v = vecmin(v(xcol.cvdd)[from,to])
+
+if failed gt 0
+  echo "column_mc: $&failed measures failed"
+  let write_ns = 1000
+  let sense_mv = -1000
+  let read_errors = read_errors + failed
+end
 
 print read_flips write_ns unselected_flips sense_mv read_errors
 print write_failures cvdd_min_v ref_flips ref_sense_mv ref_read_errors

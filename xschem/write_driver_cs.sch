@@ -22,12 +22,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=cs}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {PS, narrowest, recharges CVDD within one cycle} 80 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M_PCS L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M_PCS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 30 0 1 {name=l5 lab=wvdd}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=cs_b}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=cvdd}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {PCS, shares CVDD in under 100 ps} 500 -20 0 0 0.25 0.25 {}
+T {PCS, narrowest, shares CVDD onto wvdd within 0.2 ns} 500 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M_DINP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 30 0 1 {name=l9 lab=din_b}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=din}
