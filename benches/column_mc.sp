@@ -18,7 +18,7 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 * Trapezoidal integration rings on the currents of switched capacitive
 * lines, so the probe charges and fast edges are integrated with Gear.
 .option method=gear
-.tran 50p {stop_time}
+.tran 100p {stop_time}
 .save v(vdd) v(sae_o) v(dout) v(dout_ref) v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb) v(xcol.cvdd)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

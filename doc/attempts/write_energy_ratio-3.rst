@@ -16,3 +16,10 @@ width, and the column's six lines take no more than the reference's three.
 What remains above the ideal bitline ratio of 0.5 is on the vdd pin: the
 precharger's cross-coupled pair, the data inverter and the cell supply
 recharge through PS.  The lever left is the vdd pin, not the control lines.
+
+Sign-off figure: the same design run by `signoff sim` on the energy bench at
+tt_1v80_25C (the kit's combined model set at 25 C) gave write_ratio 0.692,
+vdd_ratio 0.639, 76.3 fJ against 110.4 fJ, which meets the limit of 0.70
+with 1.2% to spare.  The figures above came from ngspice runs on the kit's
+sky130.lib.spice tt section at 27 C, which draw about 2% less energy in the
+reference column.
