@@ -76,6 +76,10 @@ while n < 6
   let wl_mv_$&n = wl_mv
   let sae_mv_$&n = sae_mv
   let twl_$&n = twl
+  let bl_wl_$&n = bl_wl
+  let blb_wl_$&n = blb_wl
+  let bl_sae_$&n = bl_sae
+  let blb_sae_$&n = blb_sae
   let n = n + 1
 end
 
@@ -117,8 +121,21 @@ let wordline_mv_after_opposite = wl_mv_3
 let wordline_mv_after_idle = wl_mv_5
 let sense_mv_after_opposite = sae_mv_3
 let sense_mv_after_idle = sae_mv_5
+
+* bitline levels of the read after the opposite data and of the read after idle
+let bl_at_wordline_v = bl_wl_3
+let blb_at_wordline_v = blb_wl_3
+let bl_at_sense_v = bl_sae_3
+let blb_at_sense_v = blb_sae_3
+let bl_at_wordline_after_idle_v = bl_wl_5
+let blb_at_wordline_after_idle_v = blb_wl_5
+let bl_at_sense_after_idle_v = bl_sae_5
+let blb_at_sense_after_idle_v = blb_sae_5
+
 print access_ns access_rise_ns access_fall_ns idle_access_ns ref_access_ns
 print read_errors ref_read_errors overlap_ps
 print wordline_mv_after_opposite wordline_mv_after_idle sense_mv_after_opposite sense_mv_after_idle
+print bl_at_wordline_v blb_at_wordline_v bl_at_sense_v blb_at_sense_v
+print bl_at_wordline_after_idle_v blb_at_wordline_after_idle_v bl_at_sense_after_idle_v blb_at_sense_after_idle_v
 .endc
 .end

@@ -54,8 +54,10 @@ shows it.
        to 0.5 V apart, and an L = 0.15 um lvt sense input may not resolve at a
        0.7 V common mode.
      - High
-     - Equalizer pfet_01v8_lvt 0.84/0.35 um with two cycles of equalization;
-       sense inputs nfet_01v8_lvt 1.5/0.5 um.
+     - Equalizer pfet_01v8_lvt 0.42/0.35 um with two cycles of equalization;
+       sense inputs nfet_01v8_lvt 1.5/0.5 um.  The lvt inputs alone still
+       stalled at a 0.65 V bitline, so the precharger also latches the pair
+       while sae is high (doc/failures.rst, entry 1).
      - column bench, bitline levels at wordline rise and at sense enable
    * - R6
      - The precharger fighting the equalizer, an unresolved precharger after

@@ -29,7 +29,9 @@ bitline pair to the rails from a differential of about 650 mV, and the sense
 amplifier sees a full-swing input within the first nanosecond.  The
 reference column takes its pc from a second control driver with sae held
 low, so its own read is unchanged.  After the fix the column bench at the
-same corner reads all four words correctly with access_ns 5.05.
+same corner (plain ngspice run on the kit's sky130.lib.spice ss section)
+read all four words correctly with access_ns 5.05, and the sign-off run
+gave 5.11 ns.
 
 2. Control-line charges inflated by trapezoidal ringing
 -------------------------------------------------------
@@ -54,3 +56,18 @@ operating point singular.
 
 Fix: the reference column grounds the wire estimate's pins for the lines
 that it does not have.
+
+4. Sequencer stepping twice a clock edge
+----------------------------------------
+
+Run: macro bench at tt, 1.8 V.  Reads came back every 20 ns instead of
+every 40 ns, all reading 0000, and pattern_errors was 18.
+
+Cause: the clock reached the sequencer through the same analog-to-digital
+bridge as dout, whose band between 0.3 and 0.7 VDD reads as unknown.  A step
+from 0 to unknown is a rising edge in SystemVerilog, so every clock edge
+clocked the sequencer twice.
+
+Fix: the clock and reset go through a bridge with one threshold at half
+VDD; dout keeps its unknown band, so an output that never settles still
+reaches the checker as an error.

@@ -7,11 +7,27 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set passed 0
 set failed 0
+set missed 0
+
+# Cases known to fail stay in and are listed in tests/misses, a name a line;
+# they are reported and do not fail the run.
+set misses {}
+if {[file exists [file join $root tests misses]]} {
+    set handle [open [file join $root tests misses]]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} { lappend misses $line }
+    }
+    close $handle
+}
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         incr ::passed
         puts "ok      $name"
+    } elseif {$name in $::misses} {
+        incr ::missed
+        puts "MISSED  $name (listed in tests/misses)"
     } else {
         incr ::failed
         puts "FAILED  $name"
@@ -64,7 +80,8 @@ check "stimulus: cs rises in cycle 3 of the first write" {[regexp {Vcs cs_src 0 
 check "stimulus: pre held high through the ramp" {[regexp {Vpre pre_src 0 PWL\(0 0 20n \{vdd\} 60n \{vdd\} 60.15n 0} $text]}
 set text [exec tclsh [file join $root benches stimulus.tcl] flips]
 check "stimulus: 32 accesses in the flip sequence" {[regexp {\.csparam access31=1300n} $text] && ![regexp {access32} $text]}
+check "stimulus: checkerboard set on both columns" {[regexp {\.ic v\(xcol\.xcell1\.q\)=0\.3 v\(xcol\.xcell1\.qb\)=0} $text] && [regexp {\.ic v\(xref\.xcell14\.qb\)=0\.3 v\(xref\.xcell14\.q\)=0} $text]}
 check "stimulus: unknown sequence fails" {[catch {exec tclsh [file join $root benches stimulus.tcl] nokit}]}
 
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]

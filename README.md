@@ -33,27 +33,34 @@ The precharger is also switched on while sae is high, so its cross-coupled pair 
 
 ## 2. Results
 
-All figures below come from the schematic with the estimated wire loads; no block is drawn yet, and the model is not built. Each figure names its run. Runs named `signoff sim` were made with `signoff sim signoff/vassist_sram.toml BENCH --corner NAME`; runs named "ngspice" were plain ngspice runs of the same deck outside the sign-off tool, with the kit's `sky130.lib.spice` section named, at 27 C instead of 25 C.
+All figures below come from the schematic with the estimated wire loads; no block is drawn yet, and the model is not built. Unless the table says otherwise they come from one `signoff run` of commit e308488, made by `.ci/run` on a clean clone on 2026-12-23, which ended SIGNOFF OPEN with every built row met.
 
-The following table gives each row of the specification with its limit and latest figure.
+The following table gives each row of the specification with its limit and figure.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| function_typical, pattern | 0 wrong words | 0 errors in 18 reads by 1472 ns; the run was stopped by its time-out before 1500 ns, so no figure was printed | tt_1v80_25C | signoff sim macro | schematic |
-| pattern | 0 wrong words | 0 | ss_1v40_m40C | ngspice macro, section ss, 1.4 V, -40 C | schematic |
-| access_time | at most 8 ns | 5.11 ns | ss_1v40_m40C | signoff sim column | schematic, wire estimate (not extracted) |
-| write_energy_ratio | at most 0.70 | 0.692 | tt_1v80_25C | signoff sim energy | schematic |
-| read_energy | reported | 124 fJ | tt_1v80_25C | signoff sim energy | schematic |
-| read_energy_ratio | reported | 0.88 | tt_1v80_25C | signoff sim energy | schematic |
-| power | at most 150 uW | 48.9 uW over 480 ns, 0 read errors | tt_1v80_25C | ngspice power, section tt | schematic |
-| read_flips, unselected_flips | 0 cells | 0 (nominal sample only) | fnsp_1v40_85C | ngspice column_mc, section sf, 1.4 V, 85 C | schematic |
-| write_time | at most 3 ns | 0.1 ns (nominal sample only) | snfp_1v40_m40C | ngspice column_mc, section fs, 1.4 V, -40 C | schematic |
-| sense_margin | at least 100 mV | 649 mV at snfp, 815 mV at fnsp (nominal samples) | both skews | ngspice column_mc | schematic |
+| function_typical | 0 wrong words | 0 | tt_1v80_25C | signoff run, macro | schematic |
+| pattern | 0 wrong words | 0 at each of the 5 corners | every corner | signoff run, macro | schematic |
+| pattern_1v3 (stretch) | 0 wrong words | 0 at 0 C and at 70 C | ss_1v40_m40C at 1.3 V | signoff run, macro | schematic |
+| access_time | at most 8 ns | 5.11 ns | ss_1v40_m40C | signoff run, column | schematic, wire estimate (not extracted) |
+| write_energy_ratio | at most 0.70 | 0.692 | tt_1v80_25C | signoff run, energy | schematic |
+| read_energy | reported | 124 fJ | tt_1v80_25C | signoff run, energy | schematic |
+| read_energy_ratio | reported | 0.878 | tt_1v80_25C | signoff run, energy | schematic |
+| power | at most 150 uW | 49.0 uW | tt_1v80_25C | signoff run, power | schematic |
+| read_flips | 0 cells | 0 in 30 samples | fnsp_1v40_85C | signoff run, column_mc | schematic, wire estimate (not extracted) |
+| write_time | at most 3 ns | 0.3 to 0.4 ns in 30 samples | snfp_1v40_m40C | signoff run, column_mc | schematic, wire estimate (not extracted) |
+| unselected_flips | 0 cells | 0 in 60 samples | both skews | signoff run, column_mc | schematic, wire estimate (not extracted) |
+| sense_margin | at least 100 mV | 641 mV worst of 60 samples | both skews | signoff run, column_mc | schematic, wire estimate (not extracted) |
+| read_correct | 0 reads | 0 in 60 samples | both skews | signoff run, column_mc | schematic, wire estimate (not extracted) |
 | model_agreement | within 15% | not built | every corner | none | none |
+| sequencer_bench, sequencer_reset | 0 | not built | tt_1v80_25C | none | none |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not built | tt_1v80_25C | none | none |
 
-The mismatch rows are judged by the sign-off run on 30 fixed-seed samples at each skew corner; the table above holds only the nominal samples run outside it. The lowest CVDD in the nominal samples was 1.15 V at fnsp and 1.17 V at snfp, against 0.6 V needed for retention.
+The project rows on the corner skews hold at every corner: the devices bench measured NMOS 24.9% slow and PMOS 46.9% fast at snfp_1v40_m40C, and NMOS 24.9% fast and PMOS 29.4% slow at fnsp_1v40_85C, each against the typical devices at the same supply and temperature.
 
-Write energy per column counts the charge that one write draws from the column's vdd pin and the charge delivered into each of the column's control lines while it rises, both times VDD, averaged over 16 writes that each flip their cell. In the signoff sim energy run at tt_1v80_25C the assisted column drew 76.3 fJ a write (16.7 fJ of it on its control lines: cs 5.5, eq_b 3.2, pc_b 3.0, pc 2.6, cs_b 2.4, sae 0.1) against 110.4 fJ for the reference column (17.1 fJ on its lines), and the ratio on the vdd pin alone is 0.639. The margin is 1.2%. The three attempts that brought the first cut from 0.794 to this figure are recorded in doc/attempts.
+The write time is counted in steps of the 100 ps output grid of column_mc. The lowest CVDD of a write, printed by column_mc but judged by no row, was 1.14 V to 1.16 V over the 60 samples at 1.4 V, against 0.6 V needed for retention of the unselected cells.
+
+Write energy per column counts the charge that one write draws from the column's vdd pin and the charge delivered into each of the column's control lines while it rises, both times VDD, averaged over 16 writes that each flip their cell. In that run the assisted column drew 76.3 fJ a write (16.7 fJ of it on its control lines: cs 5.5, eq_b 3.2, pc_b 3.0, pc 2.6, cs_b 2.4, sae 0.1) against 110.4 fJ for the reference column (17.1 fJ on its lines), and the ratio on the vdd pin alone is 0.639. The margin is 1.2%. The three attempts that brought the first cut from 0.794 to this figure are recorded in doc/attempts.
 
 ## 3. Set-up and use
 
@@ -68,18 +75,18 @@ The leaf netlists in build/netlist are generated by `make netlist` from the sche
 
 ## 4. Runs
 
-The following table gives each bench, its runs in `signoff run` and the time of one run measured on this machine.
+The following table gives each bench, its runs in `signoff run` and the minutes of one run, taken from the run folders of the sign-off run above (8 runs at a time on 8 cores).
 
-| Bench | Runs | Measured minutes a run | Run that measured it |
-|---|---|---|---|
-| macro | 5 corners and 2 stretch points | 24 at tt and 25 at ss with the kit's sky130.lib.spice; about 37 at tt with the sign-off models, extrapolated from a 150 ns run | ngspice |
-| power | 1 | 12 | ngspice, section tt |
-| column | 5 | 1.2 | ngspice, section ss |
-| energy | 1 | 2.8 | ngspice, section tt |
-| column_mc | 60 (30 samples at each skew corner) | 2.5 to 2.9 at a 50 ps step, before the step was raised to 100 ps | ngspice, sections fs and sf |
-| devices | 5 | under 1 | signoff sim |
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| macro | 5 corners and 2 stretch points | 28 on average, 31 at most |
+| power | 1 | 10.7 |
+| column | 1 | 1.0 |
+| energy | 1 | 3.0 |
+| column_mc | 60 (30 samples at each skew corner) | 1.7 on average, 2.2 at most |
+| devices | 5 | under 0.1 |
 
-The whole sign-off run therefore takes roughly an hour on 8 cores, more than the 30 minutes aimed at, because one macro run is about 2,500 transistors over 1.5 us and one column_mc sample 1.3 us of two columns.
+The whole sign-off run took 40 minutes, and `.ci/run` 45, against the 30 minutes aimed at. The macro runs set that time: each is about 2,500 transistors over 1.5 us.
 
 ## 5. Documents
 
