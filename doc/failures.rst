@@ -6,7 +6,10 @@ Design failures
 ===============
 
 Each entry gives what was run, what failed, the cause and the fix.  Figures
-are from the schematic with the estimated wire loads.
+are from the schematic with the estimated wire loads.  Unless an entry says
+otherwise, the runs were plain ngspice runs of the project's decks outside
+the sign-off tool, on the kit's sky130.lib.spice section of the corner at
+27 C.
 
 1. Sense amplifier does not decide at the slow cold corner
 ----------------------------------------------------------
@@ -71,3 +74,19 @@ clocked the sequencer twice.
 Fix: the clock and reset go through a bridge with one threshold at half
 VDD; dout keeps its unknown band, so an output that never settles still
 reaches the checker as an error.
+
+5. Write energy above the limit in the first cut
+------------------------------------------------
+
+Run: energy bench at tt, 1.8 V, after the fix of entry 2.  write_ratio was
+0.794 against the limit of 0.70, with 29.0 fJ on the column's six control
+lines against 18.1 fJ on the reference's three.
+
+Cause: the first-cut switches on cs, cs_b, pc and eq_b were twice the
+minimum width, and the bitline pull-ups carried enable devices on cs_b that
+the floating driver supply wvdd makes unnecessary.
+
+Fix: three recorded attempts (doc/attempts) brought every control-line
+switch to minimum width and removed the pull-up enables.  The reference
+write driver was given minimum enables by the same rule.  The sign-off run
+on the sign-off models gives 0.692.

@@ -60,7 +60,7 @@ The project rows on the corner skews hold at every corner: the devices bench mea
 
 The write time is counted in steps of the 100 ps output grid of column_mc. The lowest CVDD of a write, printed by column_mc but judged by no row, was 1.14 V to 1.16 V over the 60 samples at 1.4 V, against 0.6 V needed for retention of the unselected cells.
 
-Write energy per column counts the charge that one write draws from the column's vdd pin and the charge delivered into each of the column's control lines while it rises, both times VDD, averaged over 16 writes that each flip their cell. In that run the assisted column drew 76.3 fJ a write (16.7 fJ of it on its control lines: cs 5.5, eq_b 3.2, pc_b 3.0, pc 2.6, cs_b 2.4, sae 0.1) against 110.4 fJ for the reference column (17.1 fJ on its lines), and the ratio on the vdd pin alone is 0.639. The margin is 1.2%. The three attempts that brought the first cut from 0.794 to this figure are recorded in doc/attempts.
+Write energy per column counts the charge that one write draws from the column's vdd pin and the charge delivered into each of the column's control lines while it rises, both times VDD, averaged over 16 writes that each flip their cell. In that run the assisted column drew 76.3 fJ a write (16.7 fJ of it on its control lines: cs 5.5, eq_b 3.2, pc_b 3.0, pc 2.6, cs_b 2.4, sae 0.1) against 110.4 fJ for the reference column (17.1 fJ on its lines), and the ratio on the vdd pin alone is 0.639. The margin is 1.2%. The first cut gave 0.794 in a plain ngspice run on the kit's sky130.lib.spice tt section; the three attempts that brought it to this figure are recorded in doc/attempts.
 
 ## 3. Known limits
 
@@ -68,8 +68,8 @@ The following findings of the block runs are not rows of the specification and s
 
 | Block | Finding | Run |
 |---|---|---|
-| sense_amp | On its own, with ideal inputs, it does not resolve 100 mV at a common mode of 0.4 V or 0.5 V at ss, 1.4 V, -40 C (1.2 ns at 0.7 V). In the column the precharger latches the bitlines to the rails while sae is high, so the sense amplifier sees full swing. | plain ngspice block runs |
-| row_decoder | While VDD ramps through about 1 V, unselected wordlines rise to 67 mV (tt) and 80 mV (ss); once VDD is up they stay below 0.1 mV. The pass gates stay far below threshold. | plain ngspice block runs |
+| sense_amp | On its own (schematic), with ideal inputs, it does not resolve 100 mV at a common mode of 0.4 V or 0.5 V at ss, 1.4 V, -40 C (1.2 ns at 0.7 V). In the column the precharger latches the bitlines to the rails while sae is high, so the sense amplifier sees full swing. | plain ngspice block runs |
+| row_decoder | On the schematic, while VDD ramps through about 1 V, unselected wordlines rise to 67 mV (tt) and 80 mV (ss); once VDD is up they stay below 0.1 mV. The pass gates stay far below threshold. | plain ngspice block runs |
 | control_driver | cs_o waits for eq_b, but eq_b does not wait for cs_o: eq must not rise while cs is high, which the sequencer never does (eq in cycles 1 and 2, cs in cycle 3). | by construction, not simulated |
 
 ## 4. Set-up and use
