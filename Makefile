@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice)
 
-.PHONY: all build netlist cosim stimulus macro test unit signoff clean
+.PHONY: all build netlist cosim stimulus layout macro test unit signoff clean
 
 all: macro
 
@@ -69,8 +69,28 @@ $(COSIM)/%.vvp: benches/%.sv rtl/sequencer.sv
 
 STIMULUS := build/stimulus
 
-stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice
+stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/cells.spice
 
 $(STIMULUS)/%.spice: benches/stimulus.tcl
 	@mkdir -p $(STIMULUS)
 	tclsh benches/stimulus.tcl $* >$@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each script runs Magic's full DRC and writes no GDS while errors remain.
+# Magic exits 0 after a Tcl error, so the GDS is removed first and tested.
+
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
+
+layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds
+
+$(LAYOUT)/cell_array.gds: $(LAYOUT)/bitcell.gds
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	$(MAGIC) $< </dev/null >$(LAYOUT)/$*.log 2>&1 || { cat $(LAYOUT)/$*.log; exit 1; }
+	@test -s $@ || { cat $(LAYOUT)/$*.log; exit 1; }
+	@grep 'Magic DRC errors' $(LAYOUT)/$*.log

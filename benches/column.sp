@@ -1,4 +1,4 @@
-column bench: reads after opposite data and after idle
+column bench: reads after opposite data, after idle, and with an early sense enable
 * ============================================================================
 * column.sp    both polarities read after opposite data and idle
 * ============================================================================
@@ -7,7 +7,9 @@ column bench: reads after opposite data and after idle
 .include ../spice/column_ref.spice
 .include ../build/netlist/row_decoder.spice
 .include ../build/netlist/control_driver.spice
+.include ../build/netlist/control_driver_ref.spice
 .include ../build/stimulus/column.spice
+.include ../spice/wires.spice
 .include column_fixture.spice
 
 .param vdd=1.8
@@ -16,97 +18,121 @@ column bench: reads after opposite data and after idle
 * lines, so the probe charges and fast edges are integrated with Gear.
 .option method=gear
 .tran 50p {stop_time}
-.save v(wl3) v(wl12) v(sae_o) v(eq_b) v(cs_o) v(dout) v(dout_ref) v(vdd)
-+ v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb)
 
 .control
+save v(vdd) v(wl3) v(wl12) v(sae_o) v(sae_full) v(eq_b) v(cs_o) v(pc) v(dout) v(dout_ref)
++ v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb)
+foreach node $cell_nodes
+  save v($node)
+end
 run
+
+let failed = 0
 meas tran supply find v(vdd) at=access0
 let half = supply / 2
+
+* ----------------------------------------------------------------------------
+* Cells between the rails at the first access
+* ----------------------------------------------------------------------------
+
+benches/measure/mid_rail $&access0 $&supply
 
 * ----------------------------------------------------------------------------
 * Reads: access 2 word 3 (0), 3 word 12 (1), 4 word 3 (0), 5 word 12 (1)
 * ----------------------------------------------------------------------------
 * Access 2 follows the write of the opposite data, 3 and 4 follow a read of
-* the opposite data, and 5 follows 200 ns of idle after a read of 0.
+* the opposite data, and 5 follows 200 ns of idle after a read of 0.  Access
+* 6 raises sense enable with the wordline; its output is printed and not
+* counted, since only the cells must survive it.  Access 7 reads word 12.
 
 let read_errors = 0
 let ref_read_errors = 0
 let n = 2
-while n < 6
+while n < 8
   let start = access$&n
   let from = start + 14n
-  let to = start + 21n
+  let to = start + 39n
   let capture = start + 30n
-  let expected = n % 2
-  * a failed measure keeps its old value, so both are preset
-  let twl = -1
-  let tsae = -1
-  if expected = 1
-    meas tran twl when v(wl12)=half rise=1 from=$&from to=$&to
+  let data = n % 2
+  let word = 3 + 9 * (n % 2)
+
+  let read_wrong = 0
+  benches/measure/read_output dout $&capture $&data $&supply
+  let column_wrong = read_wrong
+  let read_wrong = 0
+  benches/measure/read_output dout_ref $&capture $&data $&supply
+  if n = 6
+    let early_read_errors = column_wrong
   else
-    meas tran twl when v(wl3)=half rise=1 from=$&from to=$&to
+    let read_errors = read_errors + column_wrong
+    let ref_read_errors = ref_read_errors + read_wrong
   end
-  meas tran tsae when v(sae_o)=half rise=1 from=$&from to=$&capture
-  if twl lt 0 or tsae lt 0
-    echo "column: read $&n has no wordline or sense enable edge"
-    let read_errors = read_errors + 1
-    let twl = start + 15n
-    let tsae = start + 20n
-  end
-  meas tran bl_wl find v(xcol.bl) at=twl
-  meas tran blb_wl find v(xcol.blb) at=twl
-  meas tran bl_sae find v(xcol.bl) at=tsae
-  meas tran blb_sae find v(xcol.blb) at=tsae
-  meas tran ref_bl_sae find v(xref.bl) at=tsae
-  meas tran ref_blb_sae find v(xref.blb) at=tsae
-  meas tran dout_capture find v(dout) at=$&capture
-  meas tran ref_capture find v(dout_ref) at=$&capture
-  if (dout_capture gt half) ne expected
-    let read_errors = read_errors + 1
-  end
-  if (ref_capture gt half) ne expected
-    let ref_read_errors = ref_read_errors + 1
-  end
-  let sign = 2 * expected - 1
-  let wl_mv = 1000 * (bl_wl - blb_wl)
-  let sae_mv = 1000 * sign * (bl_sae - blb_sae)
-  let ref_sae_mv = 1000 * sign * (ref_bl_sae - ref_blb_sae)
-  echo "read $&n expected $&expected: bl $&bl_wl blb $&blb_wl at wordline rise, differential $&sae_mv mV at sense enable (reference $&ref_sae_mv mV)"
-  let wl_mv_$&n = wl_mv
-  let sae_mv_$&n = sae_mv
-  let twl_$&n = twl
-  let bl_wl_$&n = bl_wl
-  let blb_wl_$&n = blb_wl
-  let bl_sae_$&n = bl_sae
-  let blb_sae_$&n = blb_sae
+
+  * bitline differentials in the sense of the data
+  let sense_worst_mv = 1e6
+  benches/measure/sense_margin wl$&word xcol.bl xcol.blb $&data $&from $&to $&supply
+  let at_wordline = sense_read_mv
+  benches/measure/sense_margin sae_o xcol.bl xcol.blb $&data $&from $&to $&supply
+  let at_sense = sense_read_mv
+  benches/measure/sense_margin sae_full xref.bl xref.blb $&data $&from $&to $&supply
+  echo "read $&n data $&data: $&at_wordline mV at wordline rise, $&at_sense mV at sense enable, reference $&sense_read_mv mV"
+  let wordline_mv_$&n = at_wordline
+  let sense_mv_$&n = at_sense
   let n = n + 1
 end
+
+* ----------------------------------------------------------------------------
+* Flips over the whole run
+* ----------------------------------------------------------------------------
+
+let expected = expected_start
+set flip_nodes = ( $column_nodes )
+benches/measure/flips
+let column_flips = read_flips + unselected_flips + write_failures
 
 * ----------------------------------------------------------------------------
 * Access time, wordline rise to dout at half VDD towards the new value
 * ----------------------------------------------------------------------------
 
-let to = access3 + 40n
-meas tran dout_rise when v(dout)=half rise=1 from=twl_3 to=$&to
-meas tran ref_rise when v(dout_ref)=half rise=1 from=twl_3 to=$&to
-let to = access4 + 40n
-meas tran dout_fall when v(dout)=half fall=1 from=twl_4 to=$&to
-meas tran ref_fall when v(dout_ref)=half fall=1 from=twl_4 to=$&to
-let to = access5 + 40n
-meas tran dout_idle when v(dout)=half rise=1 from=twl_5 to=$&to
+let access_worst_ns = 0
+let from = access3 + 14n
+let to = access3 + 39n
+benches/measure/access_time wl12 dout rise $&from $&to $&supply
+let access_rise_ns = access_read_ns
+let from = access4 + 14n
+let to = access4 + 39n
+benches/measure/access_time wl3 dout fall $&from $&to $&supply
+let access_fall_ns = access_read_ns
+let access_ns = access_worst_ns
 
-let access_rise_ns = 1e9 * (dout_rise - twl_3)
-let access_fall_ns = 1e9 * (dout_fall - twl_4)
-if access_fall_ns gt access_rise_ns
-  let access_ns = access_fall_ns
-else
-  let access_ns = access_rise_ns
-end
-let idle_access_ns = 1e9 * (dout_idle - twl_5)
-let ref_access_ns = 1e9 * (ref_rise - twl_3)
-if 1e9 * (ref_fall - twl_4) gt ref_access_ns
-  let ref_access_ns = 1e9 * (ref_fall - twl_4)
+let access_worst_ns = 0
+let from = access5 + 14n
+let to = access5 + 39n
+benches/measure/access_time wl12 dout rise $&from $&to $&supply
+let idle_access_ns = access_read_ns
+
+let access_worst_ns = 0
+let from = access3 + 14n
+let to = access3 + 39n
+benches/measure/access_time wl12 dout_ref rise $&from $&to $&supply
+let from = access4 + 14n
+let to = access4 + 39n
+benches/measure/access_time wl3 dout_ref fall $&from $&to $&supply
+let ref_access_ns = access_worst_ns
+
+* ----------------------------------------------------------------------------
+* Precharger latch against the wordline in the read after the opposite data
+* ----------------------------------------------------------------------------
+
+let from = access3 + 19n
+let to = access3 + 26n
+let wordline_off = -1e30
+let latch_on = -1e30
+meas tran wordline_off when v(wl12)=0.1*supply fall=1 from=$&from to=$&to
+meas tran latch_on when v(pc)=0.9*supply fall=1 from=$&from to=$&to
+let latch_after_wordline_ns = 1e9 * (latch_on - wordline_off)
+if wordline_off = -1e30 or latch_on = -1e30
+  let failed = failed + 1
 end
 
 * ----------------------------------------------------------------------------
@@ -114,28 +140,30 @@ end
 * ----------------------------------------------------------------------------
 
 let overlap = (v(eq_b) lt half) * (v(cs_o) gt half)
+let overlap_s = -1e30
 meas tran overlap_s integ overlap from=access0 to=access2
 let overlap_ps = 1e12 * overlap_s
+if overlap_s = -1e30
+  let failed = failed + 1
+end
 
-let wordline_mv_after_opposite = wl_mv_3
-let wordline_mv_after_idle = wl_mv_5
-let sense_mv_after_opposite = sae_mv_3
-let sense_mv_after_idle = sae_mv_5
+let wordline_mv_after_opposite = wordline_mv_3
+let wordline_mv_after_idle = wordline_mv_5
+let sense_mv_after_opposite = sense_mv_3
+let sense_mv_after_idle = sense_mv_5
 
-* bitline levels of the read after the opposite data and of the read after idle
-let bl_at_wordline_v = bl_wl_3
-let blb_at_wordline_v = blb_wl_3
-let bl_at_sense_v = bl_sae_3
-let blb_at_sense_v = blb_sae_3
-let bl_at_wordline_after_idle_v = bl_wl_5
-let blb_at_wordline_after_idle_v = blb_wl_5
-let bl_at_sense_after_idle_v = bl_sae_5
-let blb_at_sense_after_idle_v = blb_sae_5
+if failed gt 0
+  echo "column: $&failed measures failed"
+  let access_ns = 1000
+  let read_errors = read_errors + 100
+  let ref_read_errors = ref_read_errors + 100
+  let latch_after_wordline_ns = -1000
+  let column_flips = column_flips + 100
+end
 
 print access_ns access_rise_ns access_fall_ns idle_access_ns ref_access_ns
-print read_errors ref_read_errors overlap_ps
+print read_errors ref_read_errors early_read_errors column_flips mid_rail_nodes
+print overlap_ps latch_after_wordline_ns
 print wordline_mv_after_opposite wordline_mv_after_idle sense_mv_after_opposite sense_mv_after_idle
-print bl_at_wordline_v blb_at_wordline_v bl_at_sense_v blb_at_sense_v
-print bl_at_wordline_after_idle_v blb_at_wordline_after_idle_v bl_at_sense_after_idle_v blb_at_sense_after_idle_v
 .endc
 .end

@@ -7,7 +7,9 @@ energy bench: write and read energy of the assisted and reference columns
 .include ../spice/column_ref.spice
 .include ../build/netlist/row_decoder.spice
 .include ../build/netlist/control_driver.spice
+.include ../build/netlist/control_driver_ref.spice
 .include ../build/stimulus/flips.spice
+.include ../spice/wires.spice
 .include column_fixture.spice
 
 .param vdd=1.8
@@ -16,30 +18,37 @@ energy bench: write and read energy of the assisted and reference columns
 * lines, so the probe charges and fast edges are integrated with Gear.
 .option method=gear
 .tran 50p {stop_time}
-.save v(vdd) i(vcolumn) i(vreference) i(vdecoder) i(vdd)
-+ i(vpc_column) i(vpc_b_column) i(veq_b_column) i(vcs_column) i(vcs_b_column) i(vsae_column)
-+ i(vpc_ref) i(vcs_ref) i(vsae_ref) i(vdin_column) i(vdin_ref)
 
 .control
+save v(vdd) i(vwordline) i(vdin_column)
++ i(vcol_cells) i(vcol_pre) i(vcol_write) i(vcol_data) i(vcol_sense)
++ i(vref_cells) i(vref_pre) i(vref_write) i(vref_data) i(vref_sense)
++ i(vline_pc) i(vline_eq) i(vline_cs) i(vline_sae)
++ i(vref_line_pc) i(vref_line_cs) i(vref_line_sae)
++ i(vpc_column) i(vpc_b_column) i(veq_b_column) i(vcs_column) i(vcs_b_column) i(vsae_column)
++ i(vpc_ref) i(vcs_ref) i(vcs_b_ref) i(vsae_ref)
+foreach node $cell_nodes
+  save v($node)
+end
 run
+
+let failed = 0
 meas tran supply find v(vdd) at=access0
 
 * ----------------------------------------------------------------------------
-* Charge into each control line while it rises
+* Cells between the rails at the first write
 * ----------------------------------------------------------------------------
-* A probe's current is positive into the column; the falling half of a line's
-* swing returns charge to ground and costs the supply nothing.
 
-foreach line pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column pc_ref cs_ref sae_ref din_column din_ref
-  let into_$line = i(v$line) * (i(v$line) gt 0)
-end
+benches/measure/mid_rail $&access0 $&supply
 
 * ----------------------------------------------------------------------------
-* Sums over the 16 flipping writes (accesses 0 to 15) and the 16 reads
+* Energy per access of one column, 16 flipping writes then 16 reads
 * ----------------------------------------------------------------------------
-* Supply currents flow out of the source's positive node, so they enter
-* negative.
+* Each line driver serves 16 columns, so a column's line energy is one
+* sixteenth of what its driver draws.  The wordline and din are the same for
+* both columns and are left out.
 
+let joules = 1e15 * supply / 16
 foreach first 0 16
   if $first = 0
     set phase = write
@@ -48,50 +57,78 @@ foreach first 0 16
   end
   let from = access$first
   let to = from + 16 * 40n
-  meas tran q_column integ i(vcolumn) from=$&from to=$&to
-  meas tran q_reference integ i(vreference) from=$&from to=$&to
-  meas tran q_decoder integ i(vdecoder) from=$&from to=$&to
-  let lines_column = 0
-  foreach line pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column
-    meas tran q_line integ into_$line from=$&from to=$&to
-    let {$phase}_$line = supply * q_line / 16
-    let lines_column = lines_column + q_line
+
+  foreach column col ref
+    let {$phase}_{$column}_core_fj = 0
+    foreach part cells pre write data sense
+      benches/measure/supply_charge v{$column}_$part $&from $&to
+      let {$phase}_{$column}_{$part}_fj = joules * charge
+      let {$phase}_{$column}_core_fj = {$phase}_{$column}_core_fj + joules * charge
+    end
   end
-  let lines_reference = 0
-  foreach line pc_ref cs_ref sae_ref
-    meas tran q_line integ into_$line from=$&from to=$&to
-    let {$phase}_$line = supply * q_line / 16
-    let lines_reference = lines_reference + q_line
+
+  let {$phase}_col_lines_fj = 0
+  foreach line pc eq cs sae
+    benches/measure/supply_charge vline_$line $&from $&to
+    let {$phase}_col_line_{$line}_fj = joules * charge / 16
+    let {$phase}_col_lines_fj = {$phase}_col_lines_fj + joules * charge / 16
   end
-  meas tran q_din integ into_din_column from=$&from to=$&to
-  let {$phase}_column_fj = 1e15 * supply * (lines_column - q_column) / 16
-  let {$phase}_reference_fj = 1e15 * supply * (lines_reference - q_reference) / 16
-  let {$phase}_vdd_ratio = q_column / q_reference
-  let {$phase}_lines_column_fj = 1e15 * supply * lines_column / 16
-  let {$phase}_lines_reference_fj = 1e15 * supply * lines_reference / 16
-  * the decoder drives 16 columns, so one column takes a sixteenth
-  let {$phase}_wordline_fj = -1e15 * supply * q_decoder / 16 / 16
-  let {$phase}_din_fc = 1e15 * q_din / 16
+  let {$phase}_ref_lines_fj = 0
+  foreach line pc cs sae
+    benches/measure/supply_charge vref_line_$line $&from $&to
+    let {$phase}_ref_line_{$line}_fj = joules * charge / 16
+    let {$phase}_ref_lines_fj = {$phase}_ref_lines_fj + joules * charge / 16
+  end
+
+  * charge delivered into each line while it rises, for comparison
+  foreach probe pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column pc_ref cs_ref cs_b_ref sae_ref
+    benches/measure/rising_charge v$probe $&from $&to
+    let {$phase}_rising_{$probe}_fj = joules * charge
+  end
+
+  benches/measure/supply_charge vwordline $&from $&to
+  let {$phase}_wordline_fj = joules * charge / 16
+  benches/measure/rising_charge vdin_column $&from $&to
+  let {$phase}_din_fj = joules * charge
+
+  let {$phase}_column_fj = {$phase}_col_core_fj + {$phase}_col_lines_fj
+  let {$phase}_reference_fj = {$phase}_ref_core_fj + {$phase}_ref_lines_fj
 end
 
 let write_ratio = write_column_fj / write_reference_fj
-let vdd_ratio = write_vdd_ratio
+let vdd_ratio = write_col_core_fj / write_ref_core_fj
 let read_fj = read_column_fj
 let read_ratio = read_column_fj / read_reference_fj
-let read_reference_fj = read_reference_fj
+
+if failed gt 0 or mid_rail_nodes gt 0
+  echo "energy: $&failed measures failed, $&mid_rail_nodes cell nodes between the rails"
+  let write_ratio = 1000
+  let read_fj = 1e6
+  let read_ratio = 1000
+end
 
 * ----------------------------------------------------------------------------
 * Report, energies per access of one column in fJ
 * ----------------------------------------------------------------------------
 
-print write_ratio vdd_ratio read_fj read_ratio
-print write_column_fj write_reference_fj write_lines_column_fj write_lines_reference_fj
-print read_column_fj read_reference_fj read_vdd_ratio
-print write_wordline_fj write_din_fc read_wordline_fj
-foreach line pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column pc_ref cs_ref sae_ref
-  let write_{$line}_fj = 1e15 * write_$line
-  let read_{$line}_fj = 1e15 * read_$line
-  print write_{$line}_fj read_{$line}_fj
+print write_ratio vdd_ratio read_fj read_ratio mid_rail_nodes
+foreach phase write read
+  print {$phase}_column_fj {$phase}_reference_fj {$phase}_col_core_fj {$phase}_ref_core_fj
+  print {$phase}_col_lines_fj {$phase}_ref_lines_fj {$phase}_wordline_fj {$phase}_din_fj
+  foreach column col ref
+    foreach part cells pre write data sense
+      print {$phase}_{$column}_{$part}_fj
+    end
+  end
+  foreach line pc eq cs sae
+    print {$phase}_col_line_{$line}_fj
+  end
+  foreach line pc cs sae
+    print {$phase}_ref_line_{$line}_fj
+  end
+  foreach probe pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column pc_ref cs_ref cs_b_ref sae_ref
+    print {$phase}_rising_{$probe}_fj
+  end
 end
 .endc
 .end

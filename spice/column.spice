@@ -6,9 +6,9 @@
 .include ../build/netlist/precharge_cs.spice
 .include ../build/netlist/write_driver_cs.spice
 .include ../build/netlist/sense_amp.spice
-.include wires.spice
 
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc pc_b eq_b cs cs_b sae din dout vdd vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc pc_b eq_b cs cs_b sae din dout
++ vdd vdd_pre vdd_write vdd_data vdd_sense vss
 
 * cells
 Xcell0  bl blb wl0  cvdd vdd vss bitcell
@@ -28,12 +28,9 @@ Xcell13 bl blb wl13 cvdd vdd vss bitcell
 Xcell14 bl blb wl14 cvdd vdd vss bitcell
 Xcell15 bl blb wl15 cvdd vdd vss bitcell
 
-* periphery
-Xprecharge bl blb pc pc_b eq_b vdd vss precharge_cs
-Xwrite     bl blb din cs cs_b cvdd vdd vss write_driver_cs
-Xsense     bl blb sae dout vdd vss sense_amp
-
-* estimated wires, removed once the column is drawn
-Xwires bl blb cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc pc_b eq_b cs cs_b sae din dout vss column_wires
+* periphery, each block on its own supply pin for the energy breakdown
+Xprecharge bl blb pc pc_b eq_b vdd_pre vss precharge_cs
+Xwrite     bl blb din cs cs_b cvdd vdd_write vdd_data vss write_driver_cs
+Xsense     bl blb sae dout vdd_sense vss sense_amp
 
 .ends column

@@ -6,9 +6,9 @@
 .include ../build/netlist/precharge_ref.spice
 .include ../build/netlist/write_driver_ref.spice
 .include ../build/netlist/sense_amp.spice
-.include wires.spice
 
-.subckt column_ref wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc cs sae din dout vdd vss
+.subckt column_ref wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc cs cs_b sae din dout
++ vdd vdd_pre vdd_write vdd_data vdd_sense vss
 
 * cells, cell supply on vdd
 Xcell0  bl blb wl0  vdd vdd vss bitcell
@@ -28,13 +28,9 @@ Xcell13 bl blb wl13 vdd vdd vss bitcell
 Xcell14 bl blb wl14 vdd vdd vss bitcell
 Xcell15 bl blb wl15 vdd vdd vss bitcell
 
-* periphery
-Xprecharge bl blb pc vdd precharge_ref
-Xwrite     bl blb din cs vdd vss write_driver_ref
-Xsense     bl blb sae dout vdd vss sense_amp
-
-* estimated wires, removed once the column is drawn; the lines that this
-* column lacks (pc_b, eq_b, cs_b) are grounded
-Xwires bl blb vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc vss vss cs vss sae din dout vss column_wires
+* periphery, each block on its own supply pin for the energy breakdown
+Xprecharge bl blb pc vdd_pre precharge_ref
+Xwrite     bl blb din cs cs_b vdd_write vdd_data vss write_driver_ref
+Xsense     bl blb sae dout vdd_sense vss sense_amp
 
 .ends column_ref

@@ -83,5 +83,72 @@ check "stimulus: 32 accesses in the flip sequence" {[regexp {\.csparam access31=
 check "stimulus: checkerboard set on both columns" {[regexp {\.ic v\(xcol\.xcell1\.q\)=0\.3 v\(xcol\.xcell1\.qb\)=0} $text] && [regexp {\.ic v\(xref\.xcell14\.qb\)=0\.3 v\(xref\.xcell14\.q\)=0} $text]}
 check "stimulus: unknown sequence fails" {[catch {exec tclsh [file join $root benches stimulus.tcl] nokit}]}
 
+# ----------------------------------------------------------------------------
+# Measurement scripts of the benches (benches/measure)
+# ----------------------------------------------------------------------------
+# Each deck drives a script with PWL signals of known answer.  ngspice runs
+# from the project root, where the benches' command scripts are found.
+
+proc measure {deck} {
+    global root cases
+    set here [pwd]
+    cd $root
+    set status [catch {exec ngspice -b [file join $cases $deck] 2>@1} output]
+    cd $here
+    if {![regexp {Simulation executed|Data Rows} $output]} {
+        return {}
+    }
+    return [figures $output]
+}
+
+proc near {values name expected tolerance} {
+    if {![dict exists $values $name]} { return 0 }
+    return [expr {abs([dict get $values $name] - $expected) <= $tolerance}]
+}
+
+set values [measure measure_access.sp]
+check "access_time: 3 ns read" {[near $values first_ns 3.0 0.01]}
+check "access_time: worst of 3 then 5 ns" {[near $values worst_up_ns 5.0 0.01]}
+check "access_time: worst of 5 then 3 ns" {[near $values worst_down_ns 5.0 0.01]}
+check "access_time: clean reads do not fail" {[near $values clean_failed 0 0]}
+check "access_time: swapped edge fails" {[near $values swapped_failed 1 0] && [near $values swapped_ns 1000 0]}
+check "access_time: missing output fails" {[near $values missing_failed 1 0] && [near $values missing_ns 1000 0]}
+
+set values [measure measure_sense.sp]
+check "sense_margin: 500 mV for data 1" {[near $values one_mv 500 1]}
+check "sense_margin: worst of 500 then 250 mV" {[near $values worst_up_mv 250 1]}
+check "sense_margin: worst of 250 then 500 mV" {[near $values worst_down_mv 250 1]}
+check "sense_margin: opposite data gives a negative margin" {[near $values wrong_sign_mv -500 1]}
+check "sense_margin: missing enable fails" {[near $values clean_failed 0 0] && [near $values missing_failed 1 0] && [near $values missing_mv -1000 0]}
+check "read_output: right data reads clean" {[near $values right_reads 0 0]}
+check "read_output: wrong data counts twice" {[near $values wrong_reads 2 0]}
+check "read_output: missing output fails" {[near $values missing_read_failed 1 0]}
+
+set values [measure measure_write.sp]
+check "write_time: 1.3 ns write" {[near $values first_ns 1.3 0.01]}
+check "write_time: 2.22 ns write" {[near $values second_ns 2.222 0.01]}
+check "write_time: worst of 1.3 then 2.22 ns" {[near $values worst_up_ns 2.222 0.01]}
+check "write_time: worst of 2.22 then 1.3 ns" {[near $values worst_down_ns 2.222 0.01]}
+check "write_time: a stuck cell fails" {[near $values clean_failed 0 0] && [near $values stuck_failed 1 0] && [near $values stuck_ns 1000 0]}
+check "write_time: swapped nodes fail" {[near $values swapped_failed 1 0] && [near $values swapped_ns 1000 0]}
+
+set values [measure measure_flips.sp]
+check "flips: one read flip" {[near $values history_read_flips 1 0]}
+check "flips: one unselected flip" {[near $values history_unselected_flips 1 0]}
+check "flips: one write failure" {[near $values history_write_failures 1 0]}
+check "flips: clean checks do not fail" {[near $values clean_failed 0 0]}
+check "flips: check after the run fails" {[near $values late_failed 1 0]}
+check "flips: missing node fails" {[dict exists $values missing_failed] && [dict get $values missing_failed] > 0}
+
+set values [measure measure_charge.sp]
+check "supply_charge: 20 fC" {[near $values supply_fc 20 0.05]}
+check "rising_charge: 10 fC of a zero-sum swing" {[near $values rising_fc 10 0.05]}
+check "supply_charge: clean window does not fail" {[near $values clean_failed 0 0]}
+check "supply_charge: reversed window fails" {[near $values reversed_failed 1 0]}
+check "supply_charge: window past the run fails" {[near $values late_failed 1 0]}
+check "mid_rail: rails only" {[near $values rails_only 0 0]}
+check "mid_rail: one node between the rails" {[near $values with_middle 1 0]}
+check "mid_rail: missing node fails" {[near $values missing_failed 1 0] && [dict get $values missing_nodes] > 0}
+
 puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]
