@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice)
 
-.PHONY: all build netlist cosim stimulus layout macro test unit signoff clean
+.PHONY: all build netlist cosim stimulus layout macro crossings test unit signoff clean
 
 all: macro
 
@@ -48,6 +48,11 @@ signoff: build
 
 test: unit signoff
 
+# Block benches where the supply and temperature ranges cross beyond the
+# locked corners; run by hand, results in doc/crossings.rst.
+crossings: build
+	tclsh benches/crossings.tcl build/crossings
+
 clean:
 	rm -rf build
 
@@ -73,7 +78,7 @@ stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/cells.spi
 
 $(STIMULUS)/%.spice: benches/stimulus.tcl
 	@mkdir -p $(STIMULUS)
-	tclsh benches/stimulus.tcl $* >$@
+	tclsh benches/stimulus.tcl $* _ >$@
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -84,9 +89,14 @@ $(STIMULUS)/%.spice: benches/stimulus.tcl
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
-layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds
+layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds \
+        $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds
 
 $(LAYOUT)/cell_array.gds: $(LAYOUT)/bitcell.gds
+$(LAYOUT)/column.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_cs.gds \
+        $(LAYOUT)/write_driver_cs.gds $(LAYOUT)/sense_amp.gds
+$(LAYOUT)/column_ref.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_ref.gds \
+        $(LAYOUT)/write_driver_ref.gds $(LAYOUT)/sense_amp.gds
 
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)

@@ -9,15 +9,14 @@ column bench: reads after opposite data, after idle, and with an early sense ena
 .include ../build/netlist/control_driver.spice
 .include ../build/netlist/control_driver_ref.spice
 .include ../build/stimulus/column.spice
-.include ../spice/wires.spice
 .include column_fixture.spice
 
 .param vdd=1.8
 
-* Trapezoidal integration rings on the currents of switched capacitive
-* lines, so the probe charges and fast edges are integrated with Gear.
-.option method=gear
-.tran 50p {stop_time}
+* No probe current is integrated here, so the trapezoidal rule serves, and
+* quiet phases stride up to 1 ns.
+.option method=trap
+.tran 100p {stop_time} 0 1n
 
 .control
 save v(vdd) v(wl3) v(wl12) v(sae_o) v(sae_full) v(eq_b) v(cs_o) v(pc) v(dout) v(dout_ref)

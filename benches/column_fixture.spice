@@ -85,12 +85,6 @@ Xref wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pc_ref cs_ref cs_b_ref sae_ref din_ref dout_ref
 + vdd_ref_cells vdd_ref_pre vdd_ref_write vdd_ref_data vdd_ref_sense vss column_ref
 
-* estimated wires beside each column until it is drawn
-Xcol_wires xcol.bl xcol.blb xcol.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column din_column dout vss column_wires
-Xref_wires xref.bl xref.blb vdd_ref_cells wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc_ref vss vss cs_ref cs_b_ref sae_ref din_ref dout_ref vss column_wires
-
 * ----------------------------------------------------------------------------
 * The other 15 columns on each line
 * ----------------------------------------------------------------------------

@@ -12,15 +12,14 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 .include ../build/netlist/control_driver.spice
 .include ../build/netlist/control_driver_ref.spice
 .include ../build/stimulus/flips.spice
-.include ../spice/wires.spice
 .include column_fixture.spice
 
 .param vdd=1.4
 
-* Trapezoidal integration rings on the currents of switched capacitive
-* lines, so the probe charges and fast edges are integrated with Gear.
-.option method=gear
-.tran 100p {stop_time}
+* No probe current is integrated here, so the trapezoidal rule serves, and
+* quiet phases stride up to 1 ns.
+.option method=trap
+.tran 100p {stop_time} 0 1n
 
 .control
 save v(vdd) v(sae_o) v(sae_full) v(dout) v(dout_ref) v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb) v(xcol.cvdd)

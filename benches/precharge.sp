@@ -10,7 +10,6 @@ precharge bench: restore of the bitline pair by the charge-sharing precharger
 * (0.46 VDD against ground) and from 100 mV about half VDD.
 
 .include ../spice/column.spice
-.include ../spice/wires.spice
 .include ../build/stimulus/cells.spice
 
 .param vdd=1.8
@@ -51,16 +50,6 @@ Shold2b   xcol2.blb low hold 0 preset
 Shold3a   xcol3.bl  low hold 0 preset
 Shold3b   xcol3.blb high hold 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=10k roff=1e12
-
-* estimated wires beside each column until it is drawn
-Xwires0 xcol0.bl xcol0.blb xcol0.cvdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ pc pc_b vdd vss vdd vss din dout0 vss column_wires
-Xwires1 xcol1.bl xcol1.blb xcol1.cvdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ pc pc_b vdd vss vdd vss din dout1 vss column_wires
-Xwires2 xcol2.bl xcol2.blb xcol2.cvdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ pc pc_b vdd vss vdd vss din dout2 vss column_wires
-Xwires3 xcol3.bl xcol3.blb xcol3.cvdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ pc pc_b vdd vss vdd vss din dout3 vss column_wires
 
 Rdin  din   vss 1k
 Cdout0 dout0 vss 2f

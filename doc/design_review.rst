@@ -79,3 +79,76 @@ shows it.
      - column_mc starts from .ic; faults aim at single-run rows; each bench's
        minutes come from a measured run.
      - README, table of runs
+
+Review of the first circuit
+===========================
+
+The first circuit, as built and run, was reviewed against the specification
+and the plan.  The table gives each finding, its fix and the run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The write energy row was met only because the reference paid for its
+       own cs_b inverter on its supply while the assisted column's lines were
+       counted by the charge delivered into them.
+     - High
+     - Each column takes every line from its own line driver on its own
+       supply, loaded with 16 columns, and a column is charged one sixteenth
+       of its driver's supply.  Every block of a column has a supply pin of
+       its own, so the energy bench prints a breakdown.  The row stands in
+       the open items while it is missed.
+     - energy bench; doc/attempts, records 4 to 6
+   * - R10
+     - The sign-off run took 313 CPU-minutes, more than two cores finish in
+       CI's time.
+     - High
+     - Trapezoidal integration where no probe current is integrated, a
+       maximum step of 1 ns for quiet phases, only checked nodes saved.
+     - README, table of runs
+   * - R11
+     - No block run contains the block that decides a read at the slow cold
+       corner.
+     - High
+     - The precharger latch decides the read and keeps its sense-enable
+       term.  Its restore has a block bench, and the sense amplifier's has
+       another, each with a project row at every corner.
+     - precharge and sense_amp benches, rows precharge_restore and
+       sense_decision
+   * - R12
+     - The precharger latch fired while the wordline was still high, so an
+       early sense enable would write the cell.
+     - High
+     - The latch's sense-enable term waits for the wordline enable to fall
+       and for a long-channel delay chain, and the wordline driver's pull-down
+       was doubled.
+     - column bench, rows latch_after_wordline and early_sense_flips (a read
+       with sense enable raised with the wordline)
+   * - R13
+     - The benches' measurements had no tests.
+     - Medium
+     - Each measurement is a command script in benches/measure, used by the
+       benches and driven by test decks of known answer in tests/cases.
+     - tests/run.tcl
+   * - R14
+     - The planted fault "PS stuck on" moves no row.
+     - Medium
+     - The circuit fault is PS drawn ten times wide instead.
+     - signoff/pending until the fault is built
+   * - R15
+     - Cells that are never written sat between the rails through the
+       benches.
+     - Medium
+     - Every column bench starts both columns' cells from a checkerboard set
+       by .ic and prints how many storage nodes lie between 20% and 80% of
+       VDD at its first access.
+     - mid_rail_nodes in the column, energy, column_mc and precharge benches;
+       row column_mid_rail

@@ -90,3 +90,34 @@ Fix: three recorded attempts (doc/attempts) brought every control-line
 switch to minimum width and removed the pull-up enables.  The reference
 write driver was given minimum enables by the same rule.  The sign-off run
 on the sign-off models gives 0.692.
+
+6. Precharger latch firing with the wordline still high
+--------------------------------------------------------
+
+Run: column bench, `signoff sim` at ss_1v40_m40C and ff_1v95_85C, after the
+latch's sense-enable term was first gated by the wordline enable through
+four minimum inverters.  latch_after_wordline_ns (wordline below 10% of VDD
+to pc below 90% of VDD) was -0.06 ns at ss and -0.10 ns at ff.
+
+Cause: from the falling wordline enable the decoder has four stages to the
+wordline, and its last one, a 0.84 um NMOS, pulls down 16 columns of pass
+gates, while the gate path to pc has as many stages with light loads.
+
+Fix: the wordline driver's NMOS went to 1.68 um and the four delay inverters
+to L 0.35 um.  The same bench gave +0.19 ns at ff and +0.78 ns at ss, at
+0.6 ns more access time at ss (6.58 ns).
+
+7. Charge recycling shorting the supply through the write driver
+-----------------------------------------------------------------
+
+Run: energy bench, `signoff sim` at tt_1v80_25C, with cs_o and cs_b joined
+for a short window at each edge (doc/attempts, records 5 and 6).  The
+assisted column's supply energy rose from 60.5 to 75.0 fJ a write.
+
+Cause: while the two lines share charge both sit near half VDD, so PS, PCS
+and the bitline pull-down enables are half on at once and VDD reaches ground
+through the write driver.
+
+Fix: none that keeps sharing.  The break-before-make of PS against PCS rules
+out charge sharing between cs_o and cs_b, and control_driver went back to
+plain drivers.

@@ -3,7 +3,6 @@
 * ============================================================================
 
 .include column.spice
-.include wires.spice
 
 .subckt array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pc pc_b eq_b cs cs_b sae
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
@@ -42,40 +41,5 @@ Xcol14   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pc pc_b eq_b cs cs_b sae din14 dout14 vdd vdd vdd vdd vdd vss column
 Xcol15   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pc pc_b eq_b cs cs_b sae din15 dout15 vdd vdd vdd vdd vdd vss column
-
-
-* estimated wires beside each column until it is drawn
-Xwires0   xcol0.bl xcol0.blb xcol0.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din0 dout0 vss column_wires
-Xwires1   xcol1.bl xcol1.blb xcol1.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din1 dout1 vss column_wires
-Xwires2   xcol2.bl xcol2.blb xcol2.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din2 dout2 vss column_wires
-Xwires3   xcol3.bl xcol3.blb xcol3.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din3 dout3 vss column_wires
-Xwires4   xcol4.bl xcol4.blb xcol4.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din4 dout4 vss column_wires
-Xwires5   xcol5.bl xcol5.blb xcol5.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din5 dout5 vss column_wires
-Xwires6   xcol6.bl xcol6.blb xcol6.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din6 dout6 vss column_wires
-Xwires7   xcol7.bl xcol7.blb xcol7.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din7 dout7 vss column_wires
-Xwires8   xcol8.bl xcol8.blb xcol8.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din8 dout8 vss column_wires
-Xwires9   xcol9.bl xcol9.blb xcol9.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din9 dout9 vss column_wires
-Xwires10  xcol10.bl xcol10.blb xcol10.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din10 dout10 vss column_wires
-Xwires11  xcol11.bl xcol11.blb xcol11.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din11 dout11 vss column_wires
-Xwires12  xcol12.bl xcol12.blb xcol12.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din12 dout12 vss column_wires
-Xwires13  xcol13.bl xcol13.blb xcol13.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din13 dout13 vss column_wires
-Xwires14  xcol14.bl xcol14.blb xcol14.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din14 dout14 vss column_wires
-Xwires15  xcol15.bl xcol15.blb xcol15.cvdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc pc_b eq_b cs cs_b sae din15 dout15 vss column_wires
 
 .ends array
