@@ -3,6 +3,7 @@
 # ============================================================================
 
 CONFIG   := signoff/vassist_sram.toml
+CONFIGS  := signoff/column.toml signoff/column_ref.toml $(CONFIG)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -38,13 +39,16 @@ macro: build
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-build: netlist cosim stimulus
+build: netlist cosim stimulus layout
 
 unit:
 	tclsh tests/run.tcl
 
+# Every configuration runs whole, even after one fails.
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
