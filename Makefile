@@ -9,7 +9,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice)
 
-.PHONY: all build netlist cosim stimulus layout macro crossings test unit signoff clean
+.PHONY: all build netlist cosim stimulus layout plots macro crossings test unit signoff clean
 
 all: macro
 
@@ -108,3 +108,13 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null >$(LAYOUT)/$*.log 2>&1 || { cat $(LAYOUT)/$*.log; exit 1; }
 	@test -s $@ || { cat $(LAYOUT)/$*.log; exit 1; }
 	@grep 'Magic DRC errors' $(LAYOUT)/$*.log
+
+# ----------------------------------------------------------------------------
+# Plots for the documents (committed, remade by hand)
+# ----------------------------------------------------------------------------
+
+PYTHON ?= $(PYTHON_EXE)
+
+plots: layout
+	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column.gds column doc/plots/column.png
+	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column_ref.gds column_ref doc/plots/column_ref.png
