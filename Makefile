@@ -73,12 +73,17 @@ $(COSIM)/%.vvp: benches/%.sv rtl/sequencer.sv
 	iverilog -g2012 -o $@ rtl/sequencer.sv $<
 
 # ----------------------------------------------------------------------------
-# Column bench stimulus
+# Column bench stimulus and macro cell states
 # ----------------------------------------------------------------------------
 
 STIMULUS := build/stimulus
 
-stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/cells.spice
+stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/cells.spice \
+          $(STIMULUS)/macro_cells.spice
+
+$(STIMULUS)/macro_cells.spice: benches/macro_cells.tcl
+	@mkdir -p $(STIMULUS)
+	tclsh benches/macro_cells.tcl _ >$@
 
 $(STIMULUS)/%.spice: benches/stimulus.tcl
 	@mkdir -p $(STIMULUS)

@@ -11,19 +11,25 @@
 * ----------------------------------------------------------------------------
 
 Vmacro    vdd_macro 0          pwl(0 0 20n {vdd})
-Vclock    clock_source 0       pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 Vreset    reset_source 0       pwl(0 {vdd} 30n {vdd} 30.1n 0)
-
-Rclock    clock_source clk     100
 Rreset    reset_source rst     1k
-Cclock    clk 0                10f
 Creset    rst 0                10f
+
+* The clock reaches the sequencer alone, so it stays digital: an analog
+* clock node cost about ten time points at each of its edges, falling ones
+* included.  It is unknown until its first rising edge at 2.5 ns, inside
+* reset, and rises every 5 ns after.  The control level is flat, and its
+* corners put a time point 1 ps before each rising edge, so that every edge
+* reaches d_cosim in a short step.  d_cosim cannot go back in time, and a
+* long step rejected after the edge made it try (time reversal).
+Vclock    clock_control 0      pwl(0 0 2.499n 0 7.499n 0) r=2.499n
+Aclock    clock_control clk_d  clock
 
 * ----------------------------------------------------------------------------
 * Bridges to and from the sequencer
 * ----------------------------------------------------------------------------
 
-Aclock  [clk rst] [clk_d rst_d] logic_edge
+Areset  [rst] [rst_d] logic_edge
 Ainputs [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0] [dout15_d dout14_d
 + dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d
@@ -37,10 +43,12 @@ Apins [eq_d wl_en_d sae_d cs_d pre_d a3_d a2_d a1_d a0_d din15_d din14_d
 + din11_drive din10_drive din9_drive din8_drive din7_drive din6_drive
 + din5_drive din4_drive din3_drive din2_drive din1_drive din0_drive] logic_out
 
-* The clock and reset see one threshold: a 0 to X step is a posedge in the
-* sequencer, so a band of X on the clock would step it twice an edge.  A
-* middle dout level reads as unknown, so a dout that never settles reaches
-* the checker as X instead of a guessed bit.
+* Reset sees one threshold: a 0 to X step is a posedge in the sequencer, so
+* a band of X would reset it twice.  A middle dout level reads as unknown,
+* so a dout that never settles reaches the checker as X instead of a
+* guessed bit.
+.model clock      d_osc      cntl_array=[0 1] freq_array=[200e6 200e6] duty_cycle=0.5
++ init_phase=0 rise_delay=1p fall_delay=1p
 .model logic_edge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model logic_in   adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p
 .model logic_out  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p

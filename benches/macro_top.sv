@@ -6,7 +6,7 @@
 
 module macro_top (
     input  logic [17:0] from_spice,
-    output logic [30:0] to_spice
+    output logic [31:0] to_spice
 );
 
     localparam int ACCESSES = 36;
@@ -38,6 +38,7 @@ module macro_top (
     logic [4:0]  reads_seen;
     logic [4:0]  errors;
     logic        done;
+    logic        first_read;
 
     // ------------------------------------------------------------------------
     // Pins
@@ -46,7 +47,7 @@ module macro_top (
     // concatenations below read in the same order as the deck's node lists.
 
     assign {clk, rst, dout} = from_spice;
-    assign to_spice = {eq, wl_en, sae, cs, pre, a, din, errors, done};
+    assign to_spice = {eq, wl_en, sae, cs, pre, a, din, errors, done, first_read};
 
     sequencer sequencer (
         .clk    (clk),
@@ -107,6 +108,19 @@ module macro_top (
             step <= 6'd0;
         else if (ready && req)
             step <= step + 6'd1;
+    end
+
+    // ------------------------------------------------------------------------
+    // First read
+    // ------------------------------------------------------------------------
+    // Rises on the edge that starts the first read, where the bench counts
+    // the cell nodes that have not reached a rail.
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            first_read <= 1'b0;
+        else if (ready && req && !we)
+            first_read <= 1'b1;
     end
 
     // ------------------------------------------------------------------------

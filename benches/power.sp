@@ -5,17 +5,20 @@ vassist_sram macro supply power with alternating reads and writes
 
 .param vdd=1.8
 
-* Trapezoidal integration rings on the currents of switched capacitive
-* lines, so the probe charges and fast edges are integrated with Gear.
-.option method=gear
+* The whole supply current is averaged, never a rectified part of it, and
+* the trapezoidal rule conserves charge step by step, so it serves.
+.option method=trap
+.option klu
+.option bypass=1
 
 * ----------------------------------------------------------------------------
 * Supply, clock, bridges and pins
 * ----------------------------------------------------------------------------
-* The clock's first edge after reset (32.55 ns) starts the first of 14
-* accesses, so the program ends at 592.55 ns.
+* The clock's first edge after reset (32.5 ns) starts the first of 14
+* accesses, so the program ends at 592.5 ns.
 
 .include macro_fixture.spice
+.include ../build/stimulus/macro_cells.spice
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -35,21 +38,35 @@ Astatus [errors2_d errors1_d errors0_d done_d window_d]
 .model sequencer  d_cosim    simulation="ivlng" sim_args=["$ROOT/build/cosim/power_top.vvp"] delay=300p
 
 * ----------------------------------------------------------------------------
-* Run and result
+* Run
+* ----------------------------------------------------------------------------
+* With any XSPICE device in the deck, ngspice cuts the truncation error
+* tolerance (trtol) of the whole circuit from 7 to 1, which costs about 1.7
+* times the time points.  xtrtol keeps the default of the analog benches.
+* Steps are capped at 1 ns, because a 2.5 ns cap moved the power figure by
+* 1.2%.
+
+.control
+set xtrtol=7
+save v(errors2) v(errors1) v(errors0) v(done) v(window) v(vdd_macro) i(vmacro)
++ $cell_nodes
+tran 100p 620n 0 1n
+
+* ----------------------------------------------------------------------------
+* Power and reads
 * ----------------------------------------------------------------------------
 * Power is averaged over the window flag, which spans the 12 accesses after
 * the two warm-up writes.  Reads are checked as in the pattern bench, and a
 * window or a program that never closed makes the figures fail.
 
-.control
-save v(errors2) v(errors1) v(errors0) v(done) v(window) v(vdd_macro) i(vmacro)
-tran 100p 620n
-
+let failed = 0
+let window_start = -1e30
+let window_stop = -1e30
 meas tran window_start when v(window)=0.5 rise=1
 meas tran window_stop when v(window)=0.5 fall=1
-let supply_power = -v(vdd_macro) * i(vmacro)
-meas tran power_w avg supply_power from=$&window_start to=$&window_stop
-let macro_uw = 1e6 * power_w
+meas tran supply find v(vdd_macro) at=$&window_start
+benches/measure/supply_charge vmacro $&window_start $&window_stop
+let macro_uw = 1e6 * supply * charge / (window_stop - window_start)
 let window_ns = 1e9 * (window_stop - window_start)
 
 let last = length(time) - 1
@@ -66,7 +83,18 @@ let read_errors = count
 if unknown gt 0 or v(done)[last] lt 0.5
   let read_errors = 6
 end
+
+* ----------------------------------------------------------------------------
+* Cells at the start of the window
+* ----------------------------------------------------------------------------
+
+benches/measure/mid_rail $&window_start $&supply
+if failed gt 0 or mid_rail_nodes gt 0
+  let macro_uw = 1e6
+end
+
 print macro_uw window_ns read_errors
+print mid_rail_nodes
 .endc
 
 .end
