@@ -111,8 +111,11 @@ it.
      - The sign-off run took 313 CPU-minutes, more than two cores finish in
        CI's time.
      - High
-     - Trapezoidal integration where no probe current is integrated, a
-       maximum step of 1 ns for quiet phases, only checked nodes saved.
+     - The macro and power benches use the trapezoidal rule with a 1 ns
+       maximum step, a looser truncation tolerance, the KLU solver, device
+       bypass and a sequencer clocked by a digital source, and save only
+       checked nodes.  The energy bench keeps Gear at a step where halving
+       it moves the absolute energies by at most 0.3%.
      - README, table of runs
    * - R11
      - No block run contains the block that decides a read at the slow cold
@@ -141,14 +144,20 @@ it.
    * - R14
      - The planted fault "PS stuck on" moves no row.
      - Medium
-     - The circuit fault is PS drawn ten times wide instead.
-     - signoff/pending until the fault is built
+     - The circuit fault is PS drawn ten times wide instead.  Because
+       write_energy_ratio stands open, the fault is aimed at the project row
+       write_energy_column (the assisted column's write energy, at most
+       125 fJ at the typical corner), which it moves from 113.6 fJ to
+       170.3 fJ.
+     - fault ps_wide in signoff run, row write_energy_column
    * - R15
      - Cells that are never written sat between the rails through the
        benches.
      - Medium
      - Every column bench starts both columns' cells from a checkerboard set
-       by .ic and prints how many storage nodes lie between 20% and 80% of
-       VDD at its first access.
-     - mid_rail_nodes in the column, energy, column_mc and precharge benches;
-       row column_mid_rail
+       by .ic, and the macro and power benches start every cell of the
+       array from a rail, so every word holds data.  Each bench prints how
+       many storage nodes lie between 20% and 80% of VDD at its first
+       access.
+     - mid_rail_nodes in the column, energy, column_mc, precharge, macro and
+       power benches; rows column_mid_rail and macro_mid_rail
