@@ -78,8 +78,8 @@ $(COSIM)/%.vvp: benches/%.sv rtl/sequencer.sv
 
 STIMULUS := build/stimulus
 
-stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/cells.spice \
-          $(STIMULUS)/macro_cells.spice
+stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/mismatch.spice \
+          $(STIMULUS)/cells.spice $(STIMULUS)/macro_cells.spice
 
 $(STIMULUS)/macro_cells.spice: benches/macro_cells.tcl
 	@mkdir -p $(STIMULUS)

@@ -2,16 +2,16 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 * ============================================================================
 * column_mc.sp    flips, write time and sense margin under mismatch
 * ============================================================================
-* The sign-off tool draws one mismatch sample a run.  Both columns start
-* from a checkerboard set by .ic, every cell is written to its inverse
-* (accesses 0 to 15) and read back (16 to 31).
+* The sign-off tool draws one mismatch sample a run.  Both columns are
+* preset to a checkerboard by 16 writes after the supply ramp, every cell is
+* written to its inverse (accesses 0 to 15) and read back (16 to 31).
 
 .include ../spice/column.spice
 .include ../spice/column_ref.spice
 .include ../build/netlist/row_decoder.spice
 .include ../build/netlist/control_driver.spice
 .include ../build/netlist/control_driver_ref.spice
-.include ../build/stimulus/flips.spice
+.include ../build/stimulus/mismatch.spice
 .include column_fixture.spice
 
 .param vdd=1.4

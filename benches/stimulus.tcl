@@ -18,10 +18,12 @@ set ramp    20e-9
 set signals {eq wl_en sae cs pre a0 a1 a2 a3 din}
 
 # ----------------------------------------------------------------------------
-# Sequences: {write WORD DATA}, {read WORD}, {early WORD}, {idle CYCLES}
+# Sequences: {write WORD DATA}, {read WORD}, {early WORD}, {idle CYCLES},
+# {preset WORD DATA}
 # ----------------------------------------------------------------------------
 # An early read raises sense enable one cycle early, with the wordline, as a
-# slip of the sequencer would.
+# slip of the sequencer would.  A preset is a write before the measured
+# accesses, which gets no access number and no check.
 # ----------------------------------------------------------------------------
 
 proc sequence {name} {
@@ -44,6 +46,16 @@ proc sequence {name} {
                 lappend accesses [list read $word]
             }
             return $accesses
+        }
+        mismatch {
+            # Under mismatch at slow NMOS, fast PMOS and -40 C, some cells
+            # resolve against their .ic as the supply ramps, so the
+            # starting checkerboard is written before the flips sequence.
+            set accesses {}
+            for {set word 0} {$word < 16} {incr word} {
+                lappend accesses [list preset $word [expr {$word % 2}]]
+            }
+            return [concat $accesses [sequence flips]]
         }
         default {
             error "unknown sequence $name"
@@ -68,6 +80,7 @@ proc levels {accesses} {
             continue
         }
         set word $argument
+        if {$kind eq "preset"} { set kind write }
         if {$kind eq "write"} { set data $value }
         for {set n 0} {$n < 8} {incr n} {
             set eq    [expr {$n == 1 || $n == 2}]
@@ -167,7 +180,9 @@ foreach access [sequence $name] {
         set start [expr {$start + $argument * $cycle}]
         continue
     }
-    lappend starts [nanoseconds $start]
+    if {$kind ne "preset"} {
+        lappend starts [nanoseconds $start]
+    }
     set start [expr {$start + 8 * $cycle}]
 }
 puts "\n* access start times, for the measurements"
@@ -208,7 +223,7 @@ puts "let check_word\[0\] = -1"
 set n 1
 foreach access [sequence $name] {
     lassign $access kind word data
-    if {$kind eq "idle"} continue
+    if {$kind eq "idle" || $kind eq "preset"} continue
     puts "let check_at\[$n\] = [lindex $starts [expr {$n - 1}]] + 39n"
     puts "let check_word\[$n\] = $word"
     if {$kind eq "write"} {

@@ -156,7 +156,10 @@ it.
      - Medium
      - Every column bench starts both columns' cells from a checkerboard set
        by .ic, and the macro and power benches start every cell of the
-       array from a rail, so every word holds data.  Each bench prints how
+       array from a rail, so every word holds data.  Under mismatch at
+       slow NMOS, fast PMOS and -40 C the .ic alone did not decide every
+       cell (doc/failures.rst, entry 8), so column_mc also writes the
+       checkerboard before its measured accesses.  Each bench prints how
        many storage nodes lie between 20% and 80% of VDD at its first
        access.
      - mid_rail_nodes in the column, energy, column_mc, precharge, macro and

@@ -121,3 +121,26 @@ through the write driver.
 Fix: none that keeps sharing.  The break-before-make of PS against PCS rules
 out charge sharing between cs_o and cs_b, and control_driver went back to
 plain drivers.
+
+8. Cells resolving against their starting state under mismatch
+---------------------------------------------------------------
+
+Run: column_mc in the sign-off run of the whole configuration, all 30
+samples at snfp_1v40_m40C, extracted columns.  In sample 13 cell 13 of the
+assisted column held 0 before the first access although its .ic set it to
+1, so its inverting write found no crossing and the sample failed every
+mismatch row.  22 of the 30 samples showed such cells in one column or the
+other, and the reference column's count (ref_flips, printed only) was made
+of them.  The same deck run again outside the tool gave other cells.
+
+Cause: the .ic gives the high node 0.3 V while the supply is at 0 V.  At
+slow NMOS, fast PMOS and -40 C both pull-ups raise both nodes as the supply
+ramps, and the cell had not resolved when the supply reached 1.2 V (0.68 V
+against 0.35 V in a cell of the reference column), so the precharge edge at
+the end of the ramp decided it.  ngspice also ran each deck on two OpenMP
+threads, so the rounding, and with it the outcome, changed from run to run.
+
+Fix: column_mc writes the starting checkerboard into every cell (16 preset
+writes) after the ramp and before the measured accesses, and every
+configuration sets num_threads to 1.  The flip count still starts at the
+first measured access, so a preset write that fails counts there.
