@@ -129,7 +129,7 @@ Run: column_mc in the sign-off run of the whole configuration, all 30
 samples at snfp_1v40_m40C, extracted columns.  In sample 13 cell 13 of the
 assisted column held 0 before the first access although its .ic set it to
 1, so its inverting write found no crossing and the sample failed every
-mismatch row.  22 of the 30 samples showed such cells in one column or the
+mismatch row.  23 of the 30 samples showed such cells in one column or the
 other, and the reference column's count (ref_flips, printed only) was made
 of them.  The same deck run again outside the tool gave other cells.
 
