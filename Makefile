@@ -120,6 +120,9 @@ $(LAYOUT)/%.gds: layout/%.tcl
 
 PYTHON ?= $(PYTHON_EXE)
 
-plots: layout
+# The curves come from `signoff sim` runs, which take about five CPU-minutes.
+plots: build
 	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column.gds column doc/plots/column.png
 	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column_ref.gds column_ref doc/plots/column_ref.png
+	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
+	tclsh doc/plots/plots.tcl

@@ -20,11 +20,14 @@ column bench: reads after opposite data, after idle, and with an early sense ena
 
 .control
 save v(vdd) v(wl3) v(wl12) v(sae_o) v(sae_full) v(eq_b) v(cs_o) v(pc) v(dout) v(dout_ref)
-+ v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb)
++ v(xcol.bl) v(xcol.blb) v(xref.bl) v(xref.blb) v(xcol.cvdd)
 foreach node $cell_nodes
   save v($node)
 end
 run
+
+* waveforms for the datasheet's plots (make plots), kept in the run folder
+wrdata waves.txt v(wl3) v(wl12) v(xcol.bl) v(xcol.blb) v(xcol.cvdd) v(sae_o) v(dout)
 
 let failed = 0
 meas tran supply find v(vdd) at=access0
