@@ -59,7 +59,7 @@ The project's own rows, which hold the design's block figures and the review's r
 
 | Row | Limit | Worst figure | Margin | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
-| column access_time (signoff/column.toml) | at most 8 ns | 7.48 ns (tt 4.95 ns) | 0.52 ns | ss_1v40_m40C | column | extracted column |
+| column access_time (signoff/column.toml) | at most 8 ns | 7.48 ns (tt 5.06 ns, ff 4.95 ns) | 0.52 ns | ss_1v40_m40C | column | extracted column |
 | reference_read (signoff/column_ref.toml) | at most 0 reads | 0 | met | tt, ss, ff | column | extracted column |
 | write_energy_column | at most 125 fJ | 113.6 fJ | 11.4 fJ | tt_1v80_25C | energy | extracted columns |
 | sense_decision | at most 1 ns | 0.559 ns | 0.44 ns | ss_1v40_m40C | sense_amp | schematic |
