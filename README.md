@@ -167,6 +167,7 @@ Half of the sum is about 48 minutes, under the 100 minutes that two cores have i
 
 ## 9. Documents
 
+- doc/datasheet.rst: the datasheet, with its plots in doc/plots (`make plots`).
 - doc/design_review.rst: the findings of the plan review and of the review of the first circuit, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/attempts: the recorded attempts on write_energy_ratio.
