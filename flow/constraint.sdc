@@ -25,6 +25,12 @@ set_load 0.02 [all_outputs]
 
 set_input_delay  -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay  -clock clk -min 0.1                    $inputs
+
+# dout moves only after the sense enable that this block launches, and the
+# column takes 0.51 ns from sense enable to dout at the fast corner (model
+# bench, extracted column), so its hold budget starts there.  A 0.1 ns
+# budget had the flow put 2.2 ns delay cells on the capture path.
+set_input_delay  -clock clk -min 0.5 [get_ports dout*]
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0                    [all_outputs]
 

@@ -24,63 +24,44 @@ module sequencer (
     output logic        ready
 );
 
-    localparam logic [2:0] EQ_FIRST  = 3'd1;
-    localparam logic [2:0] EQ_LAST   = 3'd2;
-    localparam logic [2:0] WORDLINE  = 3'd3;
-    localparam logic [2:0] SENSE     = 3'd4;
-    localparam logic [2:0] CAPTURE   = 3'd5;
-    localparam logic [2:0] PRE_FIRST = 3'd5;
-    localparam logic [2:0] LAST      = 3'd7;
-
-    logic       busy;
-    logic [2:0] cycle;
+    logic [7:0] phase;
     logic       write;
-
     logic       start;
-    logic       next_busy;
-    logic [2:0] next_cycle;
-    logic       next_write;
+    logic       capture;
+    logic        phase_write;
+    logic [3:0]  addr_taken;
+    logic [15:0] wdata_taken;
 
     // ------------------------------------------------------------------------
     // Access state
     // ------------------------------------------------------------------------
+    // One flop a cycle: phase[n] is high in cycle n of an access, and all are
+    // low in idle.  Every output below is then one or two gates from a flop,
+    // because the slow Liberty corner leaves about 2.5 ns of a 5 ns cycle
+    // after clock to Q and setup.
 
     assign start = ready && req;
 
-    always_comb begin
-        next_busy  = busy;
-        next_cycle = cycle;
-        next_write = write;
-        if (start) begin
-            next_busy  = 1'b1;
-            next_cycle = 3'd0;
-            next_write = we;
-        end else if (busy && cycle == LAST) begin
-            next_busy  = 1'b0;
-            next_cycle = 3'd0;
-            next_write = 1'b0;
-        end else if (busy) begin
-            next_cycle = cycle + 3'd1;
-        end
-    end
-
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            busy  <= 1'b0;
-            cycle <= 3'd0;
+            phase <= 8'd0;
             write <= 1'b0;
         end else begin
-            busy  <= next_busy;
-            cycle <= next_cycle;
-            write <= next_write;
+            phase <= start ? 8'd1 : {phase[6:0], 1'b0};
+            if (start)
+                write <= we;
+            else if (phase[7])
+                write <= 1'b0;
         end
     end
 
     // ------------------------------------------------------------------------
     // Phase outputs
     // ------------------------------------------------------------------------
-    // Each phase is decoded from the next state and registered, so every
-    // output is a flop and moves on the rising edge alone.
+    // Each output is set on the edge that starts its cycle, from the cycle
+    // that ends there.  An access starts only from idle or cycle 7.  pre and
+    // ready are held between their edges rather than decoded from all the
+    // cycles, which kept a seven-input OR off the slow corner's setup path.
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -91,45 +72,67 @@ module sequencer (
             pre   <= 1'b1;
             ready <= 1'b1;
         end else begin
-            eq    <= next_busy && (next_cycle == EQ_FIRST || next_cycle == EQ_LAST);
-            wl_en <= next_busy && next_cycle == WORDLINE;
-            cs    <= next_busy && next_cycle == WORDLINE && next_write;
-            sae   <= next_busy && next_cycle == SENSE && !next_write;
-            pre   <= !next_busy || next_cycle >= PRE_FIRST;
-            ready <= !next_busy || next_cycle == LAST;
+            eq    <= phase[0] || phase[1];
+            wl_en <= phase[2];
+            cs    <= phase[2] && write;
+            sae   <= phase[3] && !write;
+            pre   <= !start && (phase[4] || pre);
+            ready <= !start && (phase[6] || ready);
         end
     end
 
     // ------------------------------------------------------------------------
     // Address and write data
     // ------------------------------------------------------------------------
-    // Write data is taken on writes only, so reads leave the data lines still.
+    // The ports are registered on every edge, and the registers are passed to
+    // a and din at the end of cycle 0, so that the wide load is enabled by a
+    // flop rather than by ready and req.  The decoder then has cycles 1 and 2
+    // to settle before the wordline.  Write data goes out on writes only, so
+    // reads leave the data lines still.
+
+    always_ff @(posedge clk) begin
+        addr_taken  <= addr;
+        wdata_taken <= wdata;
+    end
+
+    // cycle 0 of a write
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            phase_write <= 1'b0;
+        else
+            phase_write <= start && we;
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             a   <= 4'd0;
             din <= 16'd0;
-        end else if (start) begin
-            a <= addr;
-            if (we)
-                din <= wdata;
-        end else if (!next_busy) begin
-            a   <= 4'd0;
-            din <= 16'd0;
+        end else begin
+            if (phase[0])
+                a <= addr_taken;
+            if (phase_write)
+                din <= wdata_taken;
         end
     end
 
     // ------------------------------------------------------------------------
     // Read data
     // ------------------------------------------------------------------------
+    // dout is captured at the edge that ends cycle 5.  capture is high in
+    // cycle 5 of a read, a flop of its own because it enables 16 registers,
+    // and without a reset for a faster clock to Q.  It is known from the
+    // first edge in reset, while rdata and rvalid are still held.
+
+    always_ff @(posedge clk)
+        capture <= phase[4] && !write;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             rdata  <= 16'd0;
             rvalid <= 1'b0;
         end else begin
-            rvalid <= busy && cycle == CAPTURE && !write;
-            if (busy && cycle == CAPTURE && !write)
+            rvalid <= capture;
+            if (capture)
                 rdata <= dout;
         end
     end

@@ -174,7 +174,8 @@ module sequencer_tb;
             if (wordline_seen && busy && !write)
                 check(sae === 1'b1, "sense enable after the wordline of a read");
 
-            if (busy) begin
+            // a and din are driven from the end of cycle 0
+            if (busy && cycle >= 1) begin
                 check(a === access_addr, $sformatf("address %h held, found %h", access_addr, a));
                 if (write)
                     check(din === access_data, $sformatf("write data %h held, found %h", access_data, din));
