@@ -9,7 +9,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice)
 
-.PHONY: all build netlist cosim stimulus layout plots macro crossings test unit signoff clean
+.PHONY: all build netlist cosim stimulus layout plots macro crossings test unit signoff clean model
 
 all: macro
 
@@ -71,6 +71,28 @@ cosim: $(COSIM)/macro_top.vvp $(COSIM)/power_top.vvp
 $(COSIM)/%.vvp: benches/%.sv rtl/sequencer.sv
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ rtl/sequencer.sv $<
+
+# ----------------------------------------------------------------------------
+# Macro model in Icarus and Verilator, with its typical defaults
+# ----------------------------------------------------------------------------
+# The model bench builds its own images with each corner's parameters.
+
+MODEL        := build/model
+MODEL_SOURCE := model/vassist_sram.sv model/vassist_sram_tb.sv
+
+model: $(MODEL)/vassist_sram_tb.vvp $(MODEL)/verilator/Vvassist_sram_tb
+	vvp -n $(MODEL)/vassist_sram_tb.vvp
+	$(MODEL)/verilator/Vvassist_sram_tb
+
+$(MODEL)/vassist_sram_tb.vvp: $(MODEL_SOURCE)
+	@mkdir -p $(MODEL)
+	iverilog -g2012 -o $@ $(MODEL_SOURCE)
+
+$(MODEL)/verilator/Vvassist_sram_tb: $(MODEL_SOURCE)
+	@mkdir -p $(MODEL)
+	verilator --binary --timing -Wall -j 1 --top-module vassist_sram_tb \
+	    -Mdir $(MODEL)/verilator $(MODEL_SOURCE) >$(MODEL)/verilator.log 2>&1 \
+	    || { cat $(MODEL)/verilator.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Column bench stimulus and macro cell states
