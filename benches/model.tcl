@@ -73,6 +73,9 @@ proc simulate {name text} {
     if {$status} {
         error "ngspice failed on $name, see [file join $::folder $name.log]"
     }
+    if {[regexp -line {^Error.*$} $log line]} {
+        error "$name: $line, see [file join $::folder $name.log]"
+    }
     if {[figure $log failed] != 0} {
         error "$name: [figure $log failed] measures failed, see [file join $::folder $name.log]"
     }
@@ -324,46 +327,62 @@ print wordline_rise_ns wordline_fall_ns failed
 # ----------------------------------------------------------------------------
 # Block run: bitline development from the cell read current
 # ----------------------------------------------------------------------------
-# Three idle columns hold their bitlines at half VDD through bench switches
-# until 0.5 ns before the wordline rises.  In the first two, word 12 holds
-# 0 and 1 and is read for 5 ns.  The third takes 5 uA into bl for 1 ns, and
-# its bitline capacitance is that charge over the step of bl against blb;
-# blb sees the same leakage, so the difference cancels it.
+# Three idle columns take pc, pc_b and eq_b from bench sources on the cycle
+# table.  Bench switches set each pair to the rails of the opposite data
+# until 24.5 ns, the precharger latches it from 25 ns to 35 ns, and the
+# column's own equalizer shares it from 40 ns to 50 ns, so the pair starts
+# where the equalizer leaves it.  In the first two columns word 12 holds 0
+# and 1 and its wordline rises at 55 ns and falls at 60 ns, each edge late
+# by the decoder's delay.  The third takes 5 uA into bl for 1 ns once the
+# equalizer is off, and its bitline capacitance is that charge over the step
+# of bl against blb; blb sees the same leakage, so the difference cancels it.
 
-proc bitline_run {} {
+proc bitline_run {rise_ns fall_ns} {
     set grounded [lrepeat 16 vss]
     set read [lreplace $grounded 12 12 wl12]
+    set wl_on  [nanoseconds [expr {55e-9 + $rise_ns * 1e-9}]]
+    set wl_up  [nanoseconds [expr {55.15e-9 + $rise_ns * 1e-9}]]
+    set wl_off [nanoseconds [expr {60e-9 + $fall_ns * 1e-9}]]
+    set wl_low [nanoseconds [expr {60.15e-9 + $fall_ns * 1e-9}]]
     set body "
 Vdd      vdd      0 PWL(0 0 20n {vdd})
 Vss      vss      0 0
-Vhalf    half_src 0 PWL(0 0 20n {0.5*vdd})
-Vhold    hold     0 PWL(0 1 39.5n 1 39.51n 0)
-Vwl      wl_src   0 PWL(0 0 40n 0 40.15n {vdd} 45n {vdd} 45.15n 0)
+Vrail    rail     0 PWL(0 0 20n {vdd})
+Vhold    hold     0 PWL(0 1 24.5n 1 24.51n 0)
+Vwl      wl_src   0 PWL(0 0 $wl_on 0 $wl_up {vdd} $wl_off {vdd} $wl_low 0)
+Vpc      pc_src   0 PWL(0 0 20n {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd})
+Vpc_b    pc_b_src 0 PWL(0 0 25n 0 25.15n {vdd} 35n {vdd} 35.15n 0)
+Veq_b    eq_b_src 0 PWL(0 0 20n {vdd} 40n {vdd} 40.15n 0 50n 0 50.15n {vdd})
+Vcs_b    cs_b_src 0 PWL(0 0 20n {vdd})
 Rwl      wl_src   wl12 1k
-Vpc      pc       0 PWL(0 0 20n {vdd})
-Veq_b    eq_b     0 PWL(0 0 20n {vdd})
-Vcs_b    cs_b     0 PWL(0 0 20n {vdd})
-Iprobe   0 xcol2.bl PWL(0 0 39.6n 0 39.65n 5u 40.65n 5u 40.7n 0)
+Rpc      pc_src   pc   1k
+Rpc_b    pc_b_src pc_b 1k
+Req_b    eq_b_src eq_b 1k
+Rcs_b    cs_b_src cs_b 1k
+Iprobe   0 xcol2.bl PWL(0 0 51n 0 51.05n 5u 52.05n 5u 52.1n 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=10k roff=1e12
 "
+    # column 0 reads 0 (bl falls) after data 1, column 1 the reverse
     foreach n {0 1 2} {
         set wl [expr {$n < 2 ? $read : $grounded}]
-        append body "Xcol$n [join $wl] pc vss eq_b vss cs_b vss vss dout$n vdd vdd vdd vdd vdd vss column
+        set bl_rail  [expr {$n == 1 ? "vss" : "rail"}]
+        set blb_rail [expr {$n == 1 ? "rail" : "vss"}]
+        append body "Xcol$n [join $wl] pc pc_b eq_b vss cs_b vss vss dout$n vdd vdd vdd vdd vdd vss column
 Cdout$n dout$n vss 2f
-Shold${n}a xcol$n.bl  half_src hold 0 hold_switch
-Shold${n}b xcol$n.blb half_src hold 0 hold_switch
+Shold${n}a xcol$n.bl  $bl_rail  hold 0 hold_switch
+Shold${n}b xcol$n.blb $blb_rail hold 0 hold_switch
 [cells xcol$n [expr {$n == 1}]]
 "
     }
     append body "
 .option method=trap
-.tran 20p 47n 0 200p
+.tran 20p [nanoseconds [expr {62e-9 + $fall_ns * 1e-9}]] 0 200p
 
 .control
 save v(vdd) v(wl12) v(xcol0.bl) v(xcol0.blb) v(xcol1.bl) v(xcol1.blb) v(xcol2.bl) v(xcol2.blb)
 run
 let failed = 0
-meas tran supply find v(vdd) at=39n
+meas tran supply find v(vdd) at=50n
 let half = 0.5 * supply
 let step = 0.2 * supply
 
@@ -371,8 +390,8 @@ let step = 0.2 * supply
 let probed = v(xcol2.bl) - v(xcol2.blb)
 let before = -1e30
 let after = -1e30
-meas tran before find probed at=39.55n
-meas tran after find probed at=41.5n
+meas tran before find probed at=50.95n
+meas tran after find probed at=52.5n
 if before = -1e30 or after = -1e30 or after le before
   let failed = failed + 1
   let bitline_ff = 0
@@ -383,12 +402,12 @@ end
 * cell read current, 20% of VDD on the falling bitline after wordline rise
 let wl_on = -1e30
 let wl_off = -1e30
-meas tran wl_on when v(wl12)=half rise=1 from=39n to=46n
-meas tran wl_off when v(wl12)=half fall=1 from=44n to=47n
+meas tran wl_on when v(wl12)=half rise=1 from=54n to=$wl_off
+meas tran wl_off when v(wl12)=half fall=1 from=$wl_off
 if wl_on = -1e30 or wl_off = -1e30
   let failed = failed + 1
-  let wl_on = 40n
-  let wl_off = 45n
+  let wl_on = 55n
+  let wl_off = 60n
 end
 let cell_current_ua = 1e30
 let high_level = 1e30
@@ -758,7 +777,7 @@ proc error_pct {model transistors} {
 spice_init
 
 lassign [decoder_run] wordline_rise_ns wordline_fall_ns
-set bitline [bitline_run]
+set bitline [bitline_run $wordline_rise_ns $wordline_fall_ns]
 set high [dict get $bitline high_level]
 set low  [dict get $bitline low_level]
 lassign [sense_run $high $low] sense_ns small_ns cm_ns
