@@ -108,7 +108,6 @@ module vassist_sram_model (
         writing         = 1'b0;
         developed       = 1'b0;
         order_fault     = 1'b0;
-        supply_low      = 1'b1;
         wordline_rise_ns = 0.0;
         wordline_on_ns  = 0.0;
         sense_start_ns  = 0.0;
@@ -129,8 +128,10 @@ module vassist_sram_model (
     // Supply and phase order
     // ------------------------------------------------------------------------
 
-    always @(vdd) begin
-        supply_low = vdd < VMIN_V;
+    // A continuous assignment, so that a supply set once at time 0 counts.
+    assign supply_low = vdd < VMIN_V;
+
+    always @(supply_low) begin
         if (supply_low) unknown_output();
     end
 

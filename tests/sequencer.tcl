@@ -13,7 +13,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $work
 
 set sequencer   [file join $root rtl sequencer.sv]
-set macro_model [file join $root tests vassist_sram_standin.sv]
+set macro_model [file join $root model vassist_sram.sv]
 
 proc fail {message} {
     puts stderr "sequencer: $message"
