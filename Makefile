@@ -142,7 +142,7 @@ $(LAYOUT)/%.gds: layout/%.tcl
 
 PYTHON ?= $(PYTHON_EXE)
 
-# The curves come from `signoff sim` runs, which take about five CPU-minutes.
+# The curves come from `signoff sim` runs, which take about 15 CPU-minutes.
 plots: build
 	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column.gds column doc/plots/column.png
 	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column_ref.gds column_ref doc/plots/column_ref.png

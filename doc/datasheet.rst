@@ -62,7 +62,10 @@ level on VDD.
 
 The sequencer runs from a 200 MHz clock, eight 5 ns cycles an access, and
 changes its outputs on the rising edge only, as the following table gives.
-Read data is captured from dout at the edge that ends cycle 5.
+The address and write data are taken from its ports at the edge that
+starts cycle 0 and reach a and din at the edge that starts cycle 1, which
+leaves the decoder cycles 1 and 2 before the wordline.  Read data is
+captured from dout at the edge that ends cycle 5.
 
 .. csv-table::
    :header: Cycle, 0, 1, 2, 3, 4, 5, 6, 7
@@ -76,7 +79,7 @@ Read data is captured from dout at the edge that ends cycle 5.
 Access time runs from the wordline rising through half VDD to dout crossing
 half VDD towards its new value, the worse of both polarities.  The following
 table gives it for the drawn column at each corner, from the column bench of
-the sign-off run of commit 59477f2 (extracted columns, decoder and line
+the sign-off run of commit b829128 (extracted columns, decoder and line
 drivers from their schematics).
 
 .. csv-table::
@@ -101,7 +104,7 @@ ss, 1.4 V and -40 C (wordlines, bitlines, CVDD, sense enable and dout).
 
 The following table gives every row of the specification with its limit,
 its worst figure over its corners and the margin.  All figures are from the
-sign-off run of commit 59477f2 (`.ci/run` on a clean clone).  "Extracted"
+sign-off run of commit b829128 (`.ci/run` on a clean clone).  "Extracted"
 means both columns from their layouts, capacitance only, with the decoder
 and line drivers from their schematics.
 
@@ -115,13 +118,14 @@ and line drivers from their schematics.
    write energy ratio, at most 0.70, 0.827, "-0.127, unmet", tt_1v80_25C, energy, extracted
    read energy (reported), none, 178.2 fJ, , tt_1v80_25C, energy, extracted
    read energy ratio (reported), none, 0.916, , tt_1v80_25C, energy, extracted
-   macro power, at most 150 uW, 62.1 uW, 87.9 uW, tt_1v80_25C, power, extracted
+   macro power, at most 150 uW, 63.1 uW, 86.9 uW, tt_1v80_25C, power, extracted
    read flips (30 samples), 0 cells, 0, met, fnsp_1v40_85C, column_mc, extracted
    write time (30 samples), at most 3 ns, 0.527 ns, 2.47 ns, snfp_1v40_m40C, column_mc, extracted
    unselected flips (60 samples), 0 cells, 0, met, both skews, column_mc, extracted
    sense margin (60 samples), at least 100 mV, 649 mV, 549 mV, snfp_1v40_m40C, column_mc, extracted
    wrong reads (60 samples), 0 reads, 0, met, both skews, column_mc, extracted
-   model access time against transistors, at most 15%, not built, open, , , model
+   model access time against transistors, at most 15%, 2.19%, 12.8%, ss_1v40_m40C, model, model against extracted column
+   "model sense enable to dout (project row)", at most 15%, 3.83%, 11.2%, ss_1v40_m40C, model, model against extracted column
 
 Macro power is the supply power with alternating reads and writes every
 40 ns at tt, 1.8 V and 25 C, sequencer excluded, with every word holding
@@ -136,7 +140,7 @@ the supply (the column's sixteenth share of each line), averaged over 16
 flipping writes at tt, 1.8 V and 25 C.  Both columns are charged alike.
 The wordline and din energies are the same for both columns and are left
 out.  The following table gives the breakdown from the energy bench of the
-sign-off run of commit 59477f2 (extracted).
+sign-off run of commit b829128 (extracted).
 
 .. csv-table::
    :header: "Part, fJ a write", Assisted column, Reference column
@@ -166,7 +170,7 @@ for the reference column (ratio 0.916).
 The column_mc bench draws 30 fixed-seed mismatch samples at each skewed
 corner (1.4 V), writes every cell to its inverse and reads it back, after
 16 writes that set the starting checkerboard.  The following table gives
-the range over the samples of the sign-off run of commit 59477f2
+the range over the samples of the sign-off run of commit b829128
 (extracted).
 
 .. csv-table::
@@ -185,9 +189,26 @@ of bitline differential, and none of its cells flipped.
 7. Minimum supply
 -----------------
 
-The minimum supply per corner is measured by the model bench, which is not
-built yet.  The stretch row shows that the macro writes and reads its
-pattern at 1.3 V at the slow corner, 0 C and 70 C.
+The model bench searches, at each corner's process and temperature, the
+lowest supply in 50 mV steps down from 1.4 V at which the drawn column
+writes and reads both polarities (short transistor runs of the extracted
+column).  The following table gives the result of the sign-off run of
+commit b829128.  The figure feeds the model, whose output goes unknown
+below it.
+
+.. csv-table::
+   :header: Corner, Minimum supply (V)
+
+   "tt, 25 C", 1.15
+   "ss, -40 C", 1.30
+   "ff, 85 C", 1.00
+   "slow NMOS, fast PMOS, -40 C", 1.20
+   "fast NMOS, slow PMOS, 85 C", 1.10
+
+The slow corner's 1.30 V agrees with the stretch row, whose pattern passes
+at 1.3 V at 0 C and 70 C on the whole macro.
+
+.. image:: plots/model.png
 
 8. Crossings
 ------------
@@ -205,7 +226,7 @@ the kit.
 Both columns are drawn at a pitch of 1.84 um by one short Magic script
 each, over a shared cell array of bitcells mirrored in pairs.  The
 following table gives the areas printed by the sign-off run of commit
-59477f2.
+b829128.
 
 .. csv-table::
    :header: Column, Area (um2), Area per bit (um2), DRC, LVS
@@ -215,18 +236,95 @@ following table gives the areas printed by the sign-off run of commit
 
 .. image:: plots/column.png
 
-10. Model parameters
---------------------
+10. Model
+---------
 
-The timed real-number model and its parameters per corner are not built
-yet.
+model/vassist_sram.sv is a timed real-number SystemVerilog model of the
+macro with the macro's pins and a real supply input.  It runs in Icarus
+and in Verilator.  The wordline rises and falls after the decoder's delays,
+the low bitline falls as dV = I_cell t / C_BL from the equalized pair, and
+the sense path decides after SENSE_NS + SENSE_TAU_NS ln(SENSE_DV_V / dV),
+moved linearly by the common mode.  Below the minimum supply, on a pair
+smaller than the smallest one resolved in the block runs, or on a phase
+order the circuit can't take (sense enable with the wordline, eq with cs,
+the wordline with pre), dout goes unknown.
 
-11. Planted faults
+The model bench (benches/model.tcl) takes every parameter from block runs
+at the corner (decoder and line driver, bitline development, sense path,
+one write and one read for the energies, the minimum-supply search), runs
+the model in both simulators, and compares it with a separate read run of
+the drawn column's transistors, which supplies no parameter.  The
+following table gives the parameters and the comparison from the sign-off
+run of commit b829128.
+
+.. csv-table::
+   :header: Parameter, tt 1.8 V 25 C, ss 1.4 V -40 C, ff 1.95 V 85 C, snfp 1.4 V -40 C, fnsp 1.4 V 85 C
+
+   wordline rise (ns), 0.741, 1.838, 0.575, 1.358, 1.148
+   wordline fall (ns), 0.450, 1.042, 0.349, 0.774, 0.710
+   cell read current (uA), 81.5, 38.1, 100.7, 38.1, 52.7
+   bitline capacitance (fF), 27.8, 28.2, 27.4, 28.3, 27.5
+   sense enable to dout at the read pair (ns), 0.799, 4.130, 0.518, 2.650, 1.423
+   sense time constant (ns), 0.786, 1.627, 0.255, 0.886, 1.741
+   write completion (ns), 0.139, 0.285, 0.117, 0.295, 0.176
+   write energy a column (fJ), 107.2, 61.0, 142.5, 62.9, 61.8
+   read energy a column (fJ), 145.6, 82.0, 234.5, 86.3, 85.6
+   minimum supply (V), 1.15, 1.30, 1.00, 1.20, 1.10
+   "access time, model (ns)", 5.058, 7.292, 4.943, 6.292, 5.275
+   "access time, transistors (ns)", 5.058, 7.455, 4.945, 6.206, 5.266
+   access time error (%), 0.006, 2.19, 0.034, 1.39, 0.173
+   "sense enable to dout, transistors (ns)", 0.784, 4.294, 0.512, 2.553, 1.405
+   sense enable to dout error (%), 1.95, 3.83, 1.15, 3.82, 1.30
+
+The rows model_agreement and model_sae_to_dout allow 15%.  The model's
+energies come from one flipping write and one read of one word, so they
+differ from the energy bench's average over 16 (107.2 against 113.6 fJ for
+a write at tt).  With PS drawn ten times wide the model's write energy
+at tt rose from 107.2 to 163.6 fJ (one model bench run on a patched copy,
+outside the sign-off run).  At the slow corner the sense time counts from
+sense enable, which rises while the wordline is still on, and includes
+the wait for the precharger latch.
+
+11. Sequencer
+-------------
+
+rtl/sequencer.sv holds one flop a cycle of the access, so that every phase
+output is one or two gates from a flop.  A self-checking testbench
+(tests/sequencer_tb.sv) runs it in Icarus around the timed model with a
+fixed seed: every word written and read back, back-to-back writes of
+opposite data, a read of the word just written, reads after idle, a reset
+in each cycle of a write and of a read, and 600 random accesses.  It checks
+the cycle table in every cycle and every word read back.  A reset test
+(tests/sequencer_reset.sv) holds the data inputs unknown and checks every
+output for an unknown or floating value in reset and after it.  The stock
+OpenROAD flow (flow/run.tcl) places and routes the sequencer on
+sky130_fd_sc_hd at 200 MHz, timed at the ss_n40C_1v40 and ff_n40C_1v95
+Liberty corners with a 5% derate.  The following table gives the results
+of the sign-off run of commit b829128.
+
+.. csv-table::
+   :header: Figure, Limit, Result
+
+   failed checks of the testbench, 0, 0 (59176 checks, 307 reads compared)
+   unknown outputs after reset, 0, 0
+   routing violations, 0, 0
+   worst setup slack (ns), at least 0, 0.020
+   worst hold slack (ns), at least 0, 0.129
+   standard-cell area (um2), , 3693.5
+   standard cells (fill and taps left out), , 274
+
+The setup slack is thin because the slow Liberty corner at 1.4 V and
+-40 C takes about 1.7 ns from clock to Q and 0.7 ns of setup out of the
+5 ns cycle.  The hold budget of dout starts at 0.5 ns, the drawn column's
+sense-enable-to-dout delay at the fast corner (section 10), because dout
+moves only after a sense enable that the sequencer launches.
+
+12. Planted faults
 ------------------
 
 Each planted fault is a patch in tests/faults, applied by the sign-off run
 to a copy of the project.  The following table gives what caught each in
-the sign-off run of commit 59477f2.
+the sign-off run of commit b829128.
 
 .. csv-table::
    :header: Fault, Caught by, Figure with the fault
@@ -234,9 +332,9 @@ the sign-off run of commit 59477f2.
    equalizer left open, access time (column bench at ss), no valid output
    PS drawn 4.2 um wide, write energy of the assisted column (at most 125 fJ), 170.3 fJ
    one bitline via left out, LVS of the drawn column, bl and blb unmatched
-   sense enable one cycle early, sequencer testbench, not built
+   sense enable one cycle early, sequencer testbench, 1601 failed checks
 
-12. Known limits
+13. Known limits
 ----------------
 
 The sense amplifier alone resolves 100 mV at half VDD in 1.07 ns at ss,

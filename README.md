@@ -34,7 +34,7 @@ The precharger is also switched on while sae is high, so its cross-coupled pair 
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of section 8 (`.ci/run` on a clean clone of commit 59477f2, two cores). The column benches (column, energy, column_mc) and the macro and power benches simulate both columns from their extracted layouts (capacitance only) with the row decoder and the line drivers from their schematics, which the sign-off tool reports as "on the schematic" because not every leaf is drawn. The block benches (sense_amp, precharge, devices) run schematics. The following table gives each row of the specification with its worst figure over its corners and the margin to its limit.
+Every figure below comes from the sign-off run of section 8 (`.ci/run` on a clean clone of commit b829128). The column benches (column, energy, column_mc) and the macro and power benches simulate both columns from their extracted layouts (capacitance only) with the row decoder and the line drivers from their schematics, which the sign-off tool reports as "on the schematic" because not every leaf is drawn. The block benches (sense_amp, precharge, devices) run schematics. The following table gives each row of the specification with its worst figure over its corners and the margin to its limit.
 
 | Row | Limit | Worst figure | Margin | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -45,15 +45,18 @@ Every figure below comes from the sign-off run of section 8 (`.ci/run` on a clea
 | write_energy_ratio | at most 0.70 | 0.827 | -0.127, unmet (section 3) | tt_1v80_25C | energy | extracted columns |
 | read_energy (reported) | no limit | 178.2 fJ | | tt_1v80_25C | energy | extracted columns |
 | read_energy_ratio (reported) | no limit | 0.916 | | tt_1v80_25C | energy | extracted columns |
-| power | at most 150 uW | 62.1 uW | 87.9 uW | tt_1v80_25C | power | extracted columns |
+| power | at most 150 uW | 63.1 uW | 86.9 uW | tt_1v80_25C | power | extracted columns |
 | read_flips | at most 0 cells | 0 in 30 samples | met | fnsp_1v40_85C | column_mc | extracted columns |
 | write_time | at most 3 ns | 0.527 ns (samples 0.332 to 0.527) | 2.47 ns | snfp_1v40_m40C, sample 23 | column_mc | extracted columns |
 | unselected_flips | at most 0 cells | 0 in 60 samples | met | snfp_1v40_m40C, fnsp_1v40_85C | column_mc | extracted columns |
 | sense_margin | at least 100 mV | 649 mV (samples 649 to 751) | 549 mV | snfp_1v40_m40C, sample 6 | column_mc | extracted columns |
 | read_correct | at most 0 reads | 0 in 60 samples | met | snfp_1v40_m40C, fnsp_1v40_85C | column_mc | extracted columns |
-| model_agreement | at most 15% | not built | open | | | |
-| sequencer_bench, sequencer_reset | at most 0 | not built | open | | | |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not built | open | | | |
+| model_agreement | at most 15% | 2.19% | 12.8% | ss_1v40_m40C | model | model against extracted column |
+| sequencer_bench | at most 0 failed checks | 0 (59176 checks, 307 reads compared) | met | one run | sequencer | Icarus, sequencer around the model |
+| sequencer_reset | at most 0 unknown outputs | 0 | met | one run | sequencer | Icarus |
+| flow_violations | at most 0 | 0 | met | one run | flow | OpenROAD, sky130_fd_sc_hd |
+| flow_setup_slack | at least 0 ns | 0.020 ns | 0.020 ns | ss_n40C_1v40 Liberty | flow | OpenROAD, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.129 ns | 0.129 ns | ff_n40C_1v95 Liberty | flow | OpenROAD, 5% derate |
 
 The project's own rows, which hold the design's block figures and the review's repairs, are given in the following table.
 
@@ -61,6 +64,7 @@ The project's own rows, which hold the design's block figures and the review's r
 |---|---|---|---|---|---|---|
 | column access_time (signoff/column.toml) | at most 8 ns | 7.48 ns (tt 5.06 ns, ff 4.95 ns) | 0.52 ns | ss_1v40_m40C | column | extracted column |
 | reference_read (signoff/column_ref.toml) | at most 0 reads | 0 | met | tt, ss, ff | column | extracted column |
+| model_sae_to_dout | at most 15% | 3.83% | 11.2% | ss_1v40_m40C | model | model against extracted column |
 | write_energy_column | at most 125 fJ | 113.6 fJ | 11.4 fJ | tt_1v80_25C | energy | extracted columns |
 | sense_decision | at most 1 ns | 0.559 ns | 0.44 ns | ss_1v40_m40C | sense_amp | schematic |
 | precharge_restore | at most 4 ns | 2.82 ns | 1.18 ns | ss_1v40_m40C | precharge | schematic |
@@ -114,8 +118,9 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | Fault | Patch | Fails | Run | Figure with the fault |
 |---|---|---|---|---|
 | equalizer_open | precharge_cs without its equalizer | spec:access_time | column bench, ss_1v40_m40C | no valid output in the access (printed as 1000 ns), against 7.48 ns |
-| ps_wide | PS drawn 4.2 um wide in write_driver_cs and its layout | spec:write_energy_column | energy bench, tt_1v80_25C | 170.3 fJ against the limit of 125 fJ (113.6 fJ without the fault) |
+| ps_wide | PS drawn 4.2 um wide in write_driver_cs and its layout | spec:write_energy_column | energy bench, tt_1v80_25C | 170.3 fJ against the limit of 125 fJ (113.6 fJ without the fault); the model's write energy at tt rose from 107.2 to 163.6 fJ in one model bench run on a patched copy, outside the sign-off run |
 | bitline_via | one bitline via left out of write_driver_cs's layout | lvs of signoff/column.toml | LVS | bl and blb unmatched, 81 nets in the layout against 80 in the schematic |
+| sae_early | sequencer.sv sets sense enable one cycle early, with the wordline | spec:sequencer_bench | sequencer testbench | 1601 failed checks |
 
 The PS fault is aimed at the project row write_energy_column rather than at write_energy_ratio, because write_energy_ratio stands open (section 2), and a fault on a row that already fails would show nothing.
 
@@ -129,6 +134,8 @@ The following findings of block runs are not rows of the specification and stand
 | precharge_cs | The precharger latch resolves the read pair in 2.27 ns at ss, 1.4 V, -40 C, but does not resolve 100 mV at half VDD within 20 ns at that corner. It decides the read only because a read leaves the low bitline at ground. | `signoff sim` of benches/precharge.sp at ss_1v40_m40C, schematic |
 | column_mc | The write time is read off a 100 ps grid, and moved by up to 15% when the maximum step was halved. Every figure stays far below the 3 ns limit. | plain step trials of column_mc at snfp_1v40_m40C |
 | row_decoder | On the schematic, while VDD ramps through about 1 V, unselected wordlines rise to 67 mV (tt) and 80 mV (ss); once VDD is up they stay below 0.1 mV. | plain ngspice block runs |
+| sequencer | The setup slack at the slow Liberty corner is 0.020 ns at 200 MHz. The address and write data reach a and din at the start of cycle 1, not cycle 0, to keep the ports' enable off the slow path. | flow and sequencer benches of the sign-off run of section 8 |
+| model | The model's energies come from one write and one read of one word (107.2 and 145.6 fJ at tt), not from the energy bench's average over 16. | model bench of the sign-off run of section 8 |
 | control_driver | cs_o waits for eq_b, but eq_b does not wait for cs_o: eq must not rise while cs is high, which the sequencer never does (eq in cycles 1 and 2, cs in cycle 3). | by construction, not simulated |
 
 ## 7. Set-up and use
@@ -138,32 +145,34 @@ A fresh machine of the project's kind needs two commands:
     make          # the main job: the macro bench at the typical corner, printing macro.pattern_errors
     make test     # the project's own tests, then `signoff run` on every configuration in signoff/
 
-The project needs the sign-off tool `signoff`, together with ngspice (with d_cosim), Icarus Verilog, xschem, Magic, Netgen, KLayout, Tcl and the sky130A kit under $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending, which lists each row not yet met and each part not yet built. `.ci/run` installs the Debian packages that it uses, runs `make test` and prints signoff/pending.
+The project needs the sign-off tool `signoff`, together with ngspice (with d_cosim), Icarus Verilog, Verilator, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow under $FLOW_HOME, Tcl and the sky130A kit under $PDK_ROOT. `make plots` also needs Debian's gnuplot-nox, which it installs when missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending, which lists each row not yet met and each part not yet built. `.ci/run` installs the Debian packages that it uses, runs `make test` and prints signoff/pending.
 
-The leaf netlists in build/netlist are generated by `make netlist` from the schematics, the sequencer images in build/cosim by `make cosim`, the benches' cell states and sequences in build/stimulus by `make stimulus` (benches/stimulus.tcl, benches/macro_cells.tcl), and the layouts in build/layout by `make layout`. `make crossings` runs the block benches beyond the five corners (doc/crossings.rst). The measurements that the benches share are command scripts in benches/measure, each tested by a deck of known answer in tests/cases (`make unit`).
+The leaf netlists in build/netlist are generated by `make netlist` from the schematics, the sequencer images in build/cosim by `make cosim`, the benches' cell states and sequences in build/stimulus by `make stimulus` (benches/stimulus.tcl, benches/macro_cells.tcl), and the layouts in build/layout by `make layout`. `make crossings` runs the block benches beyond the five corners (doc/crossings.rst), and `make model` runs the timed model's own testbench in Icarus and Verilator. The measurements that the benches share are command scripts in benches/measure, each tested by a deck of known answer in tests/cases (`make unit`).
 
 ## 8. Runs
 
-The following table gives the CPU time of the sign-off run that made every figure in this document: `.ci/run` on a clean clone of commit 59477f2 with an empty HOME, pinned to two cores, one ngspice thread a run. CPU time was sampled every 3 s from the process table, so processes shorter than 3 s are missed. The run took 51.1 minutes of wall time on the two cores, so its CPU time was at most 102 minutes.
+The following table gives the CPU time of the sign-off run that made every figure in this document: `.ci/run` on a clean clone of commit b829128 with an empty HOME, pinned to six cores, one ngspice thread a run. CPU time was sampled every 3 s from the process table, so processes shorter than 3 s (most of the flow's steps, the Verilator builds and the sequencer benches) are missed, and the flow is given from its own timed run. The run took 27.6 minutes of wall time on the six cores, so its CPU time was at most 166 minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes of one run | CPU-minutes in all |
 |---|---|---|---|---|
 | column | DRC, LVS, extraction, bitline_via fault (LVS) | 1 each | under 0.1 | 0.1 |
-| column | column, extracted column | 3 | 0.18 to 0.23 | 0.6 |
+| column | column, extracted column | 3 | 0.2 to 0.25 | 0.7 |
 | column_ref | DRC, LVS, extraction | 1 each | under 0.1 | 0.1 |
-| column_ref | column, extracted column | 3 | 0.15 to 0.18 | 0.5 |
-| vassist_sram | macro | 7 | 3.6 to 4.4 | 28.5 |
-| vassist_sram | power | 1 | 2.3 | 2.3 |
-| vassist_sram | column | 5 | 0.15 to 0.25 | 1.0 |
-| vassist_sram | energy | 1 | 4.0 | 4.0 |
-| vassist_sram | column_mc | 60 | 0.73 to 1.23, mean 0.91 | 54.4 |
-| vassist_sram | sense_amp, precharge, devices | 15 | under 0.1 | 0.2 |
-| vassist_sram | fault equalizer_open (column at ss) | 1 | 0.2 | 0.2 |
-| vassist_sram | fault ps_wide (energy at tt) | 1 | 3.0 | 3.0 |
+| column_ref | column, extracted column | 3 | 0.2 to 0.3 | 0.8 |
+| vassist_sram | macro | 7 | 4.0 to 4.7 | 30.3 |
+| vassist_sram | power | 1 | 2.6 | 2.6 |
+| vassist_sram | column | 5 | 0.2 to 0.3 | 1.4 |
+| vassist_sram | energy | 1 | 4.6 | 4.6 |
+| vassist_sram | column_mc | 60 | 0.92 to 1.8, mean 1.26 | 76.0 |
+| vassist_sram | model | 5 | 1.0 to 1.5 sampled | 6.4 |
+| vassist_sram | sequencer | 1 | under 0.1 | under 0.1 |
+| vassist_sram | flow | 1 | 1.8 (timed alone by `time`) | 1.8 |
+| vassist_sram | sense_amp, precharge, devices | 15 | under 0.1 | 0.3 |
+| vassist_sram | faults equalizer_open, ps_wide, sae_early | 3 | 0.4, 4.7, under 0.1 | 5.1 |
 | all | netlists, stimulus, layout, unit tests | | | under 0.5 |
-| | Sum | | | about 95 |
+| | Sum | | | about 131 |
 
-Half of the sum is about 48 minutes, under the 100 minutes that two cores have inside CI's 120, and no run takes more than 30 minutes. The macro runs meet the aim of 10 minutes a run. Seven of the 60 column_mc samples took more than the aimed one minute (the slowest 74 s), because the bench now writes the starting checkerboard before its measured accesses (doc/failures.rst, entry 8).
+Half of the sum is about 66 minutes, under the 100 minutes that two cores have inside CI's 120, and no run takes more than 30 minutes. The macro runs meet the aim of 10 minutes a run. A column_mc sample took 1.26 CPU-minutes on average in this run, above the aimed one minute, with six runs sharing the machine; in the two-core sign-off run of commit 59477f2 the same samples took 0.91 minutes on average (54.4 minutes in all, the slowest 74 s). The samples grew by the 16 writes that set the starting checkerboard (doc/failures.rst, entry 8).
 
 ## 9. Documents
 
