@@ -70,8 +70,11 @@ shows it.
      - A constant or a model fitted on the compared run meets 15% without
        modelling anything.
      - High
-     - The model computes each delay from its own block runs.
-     - signoff/pending (model); open until the model is built
+     - The model bench computes each delay and energy from its own block
+       runs at the corner and runs the compared column separately, so the
+       compared run supplies no parameter.
+     - model bench, rows model_agreement and model_sae_to_dout at every
+       corner
    * - R8
      - The macro at every corner, 60 mismatch samples and faults rerun at
        every corner can exceed the CI time.

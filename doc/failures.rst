@@ -144,3 +144,37 @@ Fix: column_mc writes the starting checkerboard into every cell (16 preset
 writes) after the ramp and before the measured accesses, and every
 configuration sets num_threads to 1.  The flip count still starts at the
 first measured access, so a preset write that fails counts there.
+
+9. Sequencer missing 200 MHz at the slow Liberty corner
+--------------------------------------------------------
+
+Run: flow bench, `signoff sim` (stock OpenROAD flow on sky130_fd_sc_hd,
+ss_n40C_1v40 and ff_n40C_1v95 Liberty, 5% derate).  The first sequencer
+had a setup slack of -1.161 ns.  A version with one flop a cycle, every
+phase output still decoded from all of them, gave -3.20 ns.
+
+Cause: at 1.4 V and -40 C a flop takes 1.6 to 2.2 ns from clock to Q and
+0.7 ns of setup, which leaves about 2.5 ns of the 5 ns cycle for logic.
+The binary cycle count and its decode, a seven-input OR for pre and ready,
+the enable of the 20 address and data registers from ready and req, and
+the 16 read-data enables from a decode each took more.  The flow also put
+2.2 ns delay cells on dout for a hold budget of 0.1 ns.
+
+Fix: one flop a cycle, pre and ready held between their edges, the ports
+taken on every edge and passed to a and din at the end of cycle 0 by a
+flop, a capture flop without reset for the read data, and a hold budget
+of 0.5 ns on dout, the drawn column's sense-enable-to-dout delay at the
+fast corner.  The setup slack is 0.020 ns and the sequencer testbench
+passes.
+
+10. Model outputs unknown at a supply set at time 0
+---------------------------------------------------
+
+Run: sequencer bench with the timed model in place of a plain array.  Every
+read returned unknown data (307 failed checks).
+
+Cause: the model set its supply flag in a block that waits on a change of
+vdd, and the testbench gave vdd its value at time 0, before the block
+waited.
+
+Fix: the flag is a continuous assignment.
