@@ -12,17 +12,18 @@ file mkdir $out
 # Runs
 # ----------------------------------------------------------------------------
 
-# Each bench and corner gets a folder of its own, so that a run already
-# made is reused.  A deck writes run.log and a command bench command.log.
+# Each bench and corner gets a folder of its own, emptied first so that no
+# plot comes from a run of older sources.  A deck writes run.log and a
+# command bench command.log.
 
 proc simulate {bench corner log} {
     global config
     set out build/signoff/${bench}_$corner
     set folder $out/spec/$bench/$corner
+    file delete -force $out
+
     # signoff sim exits non-zero on a missed row, which still leaves its log
-    if {![file exists $folder/$log]} {
-        catch {exec signoff sim $config $bench --corner $corner --out $out >@ stdout 2>@ stderr}
-    }
+    catch {exec signoff sim $config $bench --corner $corner --out $out >@ stdout 2>@ stderr}
     if {![file exists $folder/$log]} {
         error "signoff sim left no $log in $folder"
     }
