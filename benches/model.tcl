@@ -3,12 +3,10 @@
 # model.tcl    model parameters from block runs, model against transistors
 # ============================================================================
 # usage: tclsh benches/model.tcl                   (a command bench of signoff)
+#        tclsh benches/model.tcl STEP ARGUMENTS...  (one measurement step on
+#                                                    given data, see Steps)
 
-set root    [pwd]
-set folder  $env(SIGNOFF_DIR)
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set vdd     $env(SIGNOFF_VDD)
+set root [pwd]
 
 set cycle   5e-9
 set edge    150e-12
@@ -54,8 +52,9 @@ proc spice_init {} {
 # A header at another supply, for the minimum-supply search
 proc header_at {supply} {
     set text [slurp $::header]
-    if {![regsub -line {^\.param vdd=\S+$} $text ".param vdd=$supply" text]} {
-        error "no .param vdd line in $::header"
+    set count [regsub -all -line {^\.param vdd=\S+$} $text ".param vdd=$supply" text]
+    if {$count != 1} {
+        error "expected one .param vdd line in $::header, found $count"
     }
     set path [file join $::folder header_[format %.2f $supply].spice]
     spit $path $text
@@ -697,13 +696,18 @@ print column_errors write_worst_ns failed"
     return [expr {[figure $log column_errors] == 0}]
 }
 
-proc minimum_supply {} {
-    global vmin_top vmin_step vmin_bottom
+# PASSES is the command that tries one supply; the supplies tried are kept
+# in vmin_tried.
+
+proc minimum_supply {passes} {
+    global vmin_top vmin_step vmin_bottom vmin_tried
     set passed {}
+    set vmin_tried {}
     for {set step 0} {1} {incr step} {
         set supply [expr {round(1000 * ($vmin_top - $step * $vmin_step)) / 1000.0}]
         if {$supply < $vmin_bottom - 1e-9} { break }
-        if {![vmin_passes $supply]} { break }
+        lappend vmin_tried $supply
+        if {![{*}$passes $supply]} { break }
         set passed $supply
     }
     if {$passed eq ""} {
@@ -755,6 +759,11 @@ proc run_model {} {
     set verilator [exec [file join $build Vvassist_sram_tb]]
     spit [file join $::folder verilator.log] $verilator
 
+    return [agreed_figures $icarus $verilator]
+}
+
+# The two simulators must print the same figures, to a millionth.
+proc agreed_figures {icarus verilator} {
     set first  [model_figures $icarus icarus]
     set second [model_figures $verilator verilator]
     dict for {name value} $first {
@@ -767,12 +776,111 @@ proc run_model {} {
 }
 
 # ----------------------------------------------------------------------------
-# Main
+# Decision time of the sense path
 # ----------------------------------------------------------------------------
+# The model takes t = SENSE_NS + tau ln(dv_read / dv) + k (cm - cm_read).
+# The pair at half the read differential gives tau, since ln 2 separates it
+# from the read pair; the pair moved up by CM_STEP gives k.  A half pair that
+# decides no later than the read pair leaves no logarithm to fit.
+
+proc sense_fit {read_ns small_ns cm_ns cm_step} {
+    foreach value [list $read_ns $small_ns $cm_ns $cm_step] {
+        if {![string is double -strict $value]} {
+            error "sense fit: $value is not a number"
+        }
+    }
+    if {!($read_ns > 0 && $small_ns > $read_ns)} {
+        error "sense fit: the half pair decides in $small_ns ns, the read pair in $read_ns ns"
+    }
+    if {!($cm_step > 0)} {
+        error "sense fit: common-mode step $cm_step V"
+    }
+    return [list [expr {($small_ns - $read_ns) / log(2.0)}] [expr {($cm_ns - $read_ns) / $cm_step}]]
+}
 
 proc error_pct {model transistors} {
     return [expr {100.0 * abs($model - $transistors) / $transistors}]
 }
+
+# ----------------------------------------------------------------------------
+# Steps on given data, for the bench's known-answer tests
+# ----------------------------------------------------------------------------
+#   figures LOG NAME...          each NAME once from LOG
+#   model ICARUS_LOG VERILATOR_LOG
+#                                the model's figures, agreed by both
+#   fit READ SMALL CM STEP       tau_ns and cm_ns_per_v
+#   minimum SUPPLY...            the search, where only the SUPPLYs pass
+#                                (SUPPLY:error, a run that does not finish)
+#   header HEADER SUPPLY FOLDER  the header moved to SUPPLY
+
+proc step {arguments} {
+    set arguments [lassign $arguments name]
+    switch -- $name {
+        figures {
+            set log [slurp [lindex $arguments 0]]
+            foreach figure [lrange $arguments 1 end] {
+                puts "$figure = [figure $log $figure]"
+            }
+        }
+        model {
+            lassign $arguments icarus verilator
+            dict for {figure value} [agreed_figures [slurp $icarus] [slurp $verilator]] {
+                puts "$figure = $value"
+            }
+        }
+        fit {
+            lassign [sense_fit {*}$arguments] tau cm
+            puts [format "tau_ns = %.6g" $tau]
+            puts [format "cm_ns_per_v = %.6g" $cm]
+        }
+        minimum {
+            set ::passing $arguments
+            set status [catch {minimum_supply listed_supply} vmin]
+            puts "tried = [join $::vmin_tried ,]"
+            if {$status} { error $vmin }
+            puts "vmin_v = $vmin"
+        }
+        header {
+            lassign $arguments ::header supply ::folder
+            puts [slurp [header_at $supply]]
+        }
+        default {
+            error "unknown step $name"
+        }
+    }
+}
+
+# A supply passes when it is listed; one listed as SUPPLY:error stands for a
+# run that fails to finish there.
+proc listed_supply {supply} {
+    foreach listed $::passing {
+        lassign [split $listed :] value outcome
+        if {![string is double -strict $value]} {
+            error "minimum: $listed is not a supply"
+        }
+        if {abs($value - $supply) < 1e-9} {
+            if {$outcome eq "error"} {
+                error "the run at $supply V did not finish"
+            }
+            return 1
+        }
+    }
+    return 0
+}
+
+if {[llength $argv] > 0} {
+    step $argv
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+set folder  $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd     $env(SIGNOFF_VDD)
 
 spice_init
 
@@ -782,14 +890,12 @@ set high [dict get $bitline high_level]
 set low  [dict get $bitline low_level]
 lassign [sense_run $high $low] sense_ns small_ns cm_ns
 lassign [energy_run] write_fj read_fj write_ns
-set vmin_v [minimum_supply]
+set vmin_v [minimum_supply vmin_passes]
 
-# decision time against differential (log) and common mode (linear)
 set differential [expr {$high - $low}]
 set common       [expr {0.5 * ($high + $low)}]
 set cm_step      [expr {0.1 * $vdd}]
-set tau_ns       [expr {($small_ns - $sense_ns) / log(2.0)}]
-set cm_ns_per_v  [expr {($cm_ns - $sense_ns) / $cm_step}]
+lassign [sense_fit $sense_ns $small_ns $cm_ns $cm_step] tau_ns cm_ns_per_v
 
 parameter_file [list \
     CORNER_VDD_V      $vdd \

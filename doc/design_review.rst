@@ -142,7 +142,10 @@ it.
      - The benches' measurements had no tests.
      - Medium
      - Each measurement is a command script in benches/measure, used by the
-       benches and driven by test decks of known answer in tests/cases.
+       benches and driven by test decks of known answer in tests/cases.  The
+       model bench's own steps (figures from a log, Icarus against Verilator,
+       the sense decision-time fit, the minimum-supply search and its supply
+       header) run on given data and are tested the same way.
      - tests/run.tcl
    * - R14
      - The planted fault "PS stuck on" moves no row.

@@ -150,5 +150,66 @@ check "mid_rail: rails only" {[near $values rails_only 0 0]}
 check "mid_rail: one node between the rails" {[near $values with_middle 1 0]}
 check "mid_rail: missing node fails" {[near $values missing_failed 1 0] && [dict get $values missing_nodes] > 0}
 
+# ----------------------------------------------------------------------------
+# model.tcl, its steps on given data
+# ----------------------------------------------------------------------------
+
+proc model {args} {
+    global root
+    return [exec tclsh [file join $root benches model.tcl] {*}$args]
+}
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+set values [figures [model figures [case model_sense.log] read_ns small_ns cm_ns]]
+check "model figures: ngspice print of the sense run" {[near $values read_ns 4.1298 1e-9] && [near $values small_ns 5.2578 1e-9] && [near $values cm_ns 3.224 1e-9]}
+check "model figures: missing figure fails" {[catch {model figures [case model_sense.log] tau_ns}]}
+check "model figures: garbled value fails" {[catch {model figures [case model_garbled.log] read_fj}]}
+check "model figures: value printed twice fails" {[catch {model figures [case model_twice.log] access_ns}]}
+
+set values [figures [model model [case model_icarus.log] [case model_verilator.log]]]
+check "model run: Icarus and Verilator agree" {[near $values access_ns 7.292 1e-9] && [near $values sae_to_dout_ns 4.13 1e-9] && [near $values write_fj 60.9712 1e-9] && [near $values read_fj 82.0323 1e-9] && [near $values vmin_v 1.3 1e-9]}
+check "model run: a 1% slower Verilator access fails" {[catch {model model [case model_icarus.log] [case model_verilator_slower.log]}]}
+check "model run: the same, in the other order" {[catch {model model [case model_verilator_slower.log] [case model_icarus.log]}]}
+check "model run: testbench failures fail" {[catch {model model [case model_failures.log] [case model_verilator.log]}]}
+check "model run: missing vmin_v fails" {[catch {model model [case model_missing.log] [case model_verilator.log]}]}
+check "model run: garbled energy fails" {[catch {model model [case model_icarus.log] [case model_garbled.log]}]}
+check "model run: missing log fails" {[catch {model model [case no_such.log] [case model_verilator.log]}]}
+
+# read pair 2 ns, half pair 3 ns, pair moved up by 0.14 V 2.5 ns
+set values [figures [model fit 2.0 3.0 2.5 0.14]]
+check "sense fit: tau is 1 ns over ln 2" {[near $values tau_ns 1.442695 1e-5]}
+check "sense fit: 0.5 ns over 0.14 V" {[near $values cm_ns_per_v 3.571429 1e-5]}
+set values [figures [model fit 4.0 6.0 5.0 0.14]]
+check "sense fit: times twice as long, tau and slope twice" {[near $values tau_ns 2.885390 1e-5] && [near $values cm_ns_per_v 7.142857 1e-5]}
+set values [figures [model fit 2.0 3.0 1.5 0.07]]
+check "sense fit: faster at higher common mode, half the step" {[near $values cm_ns_per_v -7.142857 1e-5]}
+check "sense fit: read and half pair swapped fails" {[catch {model fit 3.0 2.0 2.5 0.14}]}
+check "sense fit: equal times fail" {[catch {model fit 2.0 2.0 2.5 0.14}]}
+check "sense fit: zero step fails" {[catch {model fit 2.0 3.0 2.5 0}]}
+check "sense fit: garbled time fails" {[catch {model fit 2.0 3.0x 2.5 0.14}]}
+
+set values [figures [model minimum 1.4 1.35 1.3 1.25 1.2 1.15]]
+check "minimum supply: passes down to 1.15 V" {[near $values vmin_v 1.15 1e-9]}
+check "minimum supply: stops at 1.10 V, the first failure" {[regexp {tried = 1.4,1.35,1.3,1.25,1.2,1.15,1.1\n} "[model minimum 1.4 1.35 1.3 1.25 1.2 1.15]\n"]}
+set values [figures [model minimum 1.4 1.3 1.25]]
+check "minimum supply: a failure at 1.35 V stops the search above a pass" {[near $values vmin_v 1.4 1e-9]}
+# every supply from 0.7 V to 1.4 V passes
+set supplies {}
+for {set n 0} {$n <= 14} {incr n} { lappend supplies [expr {0.7 + 0.05 * $n}] }
+set values [figures [model minimum {*}$supplies]]
+check "minimum supply: stops at 0.8 V" {[near $values vmin_v 0.8 1e-9]}
+check "minimum supply: failing at 1.4 V fails" {[catch {model minimum 1.35 1.3}]}
+check "minimum supply: a run that does not finish fails" {[catch {model minimum 1.4 1.35 1.3:error 1.25}]}
+
+set unit [file join $root build unit]
+file mkdir $unit
+set text [model header [case model_header.spice] 1.15 $unit]
+check "supply header: vdd moved to 1.15 V" {[regexp -line {^\.param vdd=1\.15$} $text] && ![regexp {vdd=1\.4} $text] && [regexp -line {^\.temp -40$} $text]}
+check "supply header: header with no vdd fails" {[catch {model header [case model_header_none.spice] 1.15 $unit}]}
+check "supply header: vdd set twice fails" {[catch {model header [case model_header_twice.spice] 1.15 $unit}]}
+
 puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]

@@ -1,0 +1,3 @@
+* header for the model bench's supply step
+.option seed=1
+.temp -40
