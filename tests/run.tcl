@@ -191,9 +191,10 @@ check "sense fit: equal times fail" {[catch {model fit 2.0 2.0 2.5 0.14}]}
 check "sense fit: zero step fails" {[catch {model fit 2.0 3.0 2.5 0}]}
 check "sense fit: garbled time fails" {[catch {model fit 2.0 3.0x 2.5 0.14}]}
 
-set values [figures [model minimum 1.4 1.35 1.3 1.25 1.2 1.15]]
+set text [model minimum 1.4 1.35 1.3 1.25 1.2 1.15]
+set values [figures $text]
 check "minimum supply: passes down to 1.15 V" {[near $values vmin_v 1.15 1e-9]}
-check "minimum supply: stops at 1.10 V, the first failure" {[regexp {tried = 1.4,1.35,1.3,1.25,1.2,1.15,1.1\n} "[model minimum 1.4 1.35 1.3 1.25 1.2 1.15]\n"]}
+check "minimum supply: stops at 1.10 V, the first failure" {[regexp -line {^tried = 1.4,1.35,1.3,1.25,1.2,1.15,1.1$} $text]}
 set values [figures [model minimum 1.4 1.3 1.25]]
 check "minimum supply: a failure at 1.35 V stops the search above a pass" {[near $values vmin_v 1.4 1e-9]}
 # every supply from 0.7 V to 1.4 V passes
