@@ -8,42 +8,45 @@ K {}
 V {}
 S {}
 E {}
+T {The precharger latch drives the pair to the rails before this amplifier decides, so the
+inputs are narrow and the fall nodes have no reset: they precharge through the latch
+nfets to a threshold below VDD.} -420 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -420 -200 0 0 {name=p1 lab=bl}
 C {ipin.sym} -420 -180 0 0 {name=p2 lab=blb}
 C {ipin.sym} -420 -160 0 0 {name=p3 lab=sae}
 C {opin.sym} -420 -140 0 0 {name=p4 lab=dout}
 C {iopin.sym} -420 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -420 -100 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_TAIL L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_TAIL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {tail, same width as one input, half of sae load} 80 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M_IN_BL L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {tail, minimum, one 0.42 gate on sae} 80 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M_IN_BL L=0.5 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=fall_bl}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=bl}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-T {lvt input, L 0.5 for offset, about 3 fF on bitline} 500 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=M_IN_BLB L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt input, two 0.42 fingers at L 0.5, the pair reaches it full swing} 500 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=M_IN_BLB L=0.5 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=fall_blb}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=blb}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {lvt input, L 0.5 for offset, about 3 fF on bitline} 920 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M_LN_BL L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt input, two 0.42 fingers at L 0.5, the pair reaches it full swing} 920 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M_LN_BL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=out_bl}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=out_blb}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=fall_bl}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vss}
-T {latch nfet, light on output nodes for speed} 80 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=M_LN_BLB L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {latch nfet, minimum, loads the output nodes least} 80 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=M_LN_BLB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 170 0 1 {name=l17 lab=out_blb}
 C {lab_pin.sym} 400 200 0 0 {name=l18 lab=out_bl}
 C {lab_pin.sym} 440 230 0 1 {name=l19 lab=fall_blb}
 C {lab_pin.sym} 440 200 0 1 {name=l20 lab=vss}
-T {latch nfet, light on output nodes for speed} 500 180 0 0 0.25 0.25 {}
+T {latch nfet, minimum, loads the output nodes least} 500 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M_LP_BL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 820 200 0 0 {name=l22 lab=out_blb}
@@ -68,18 +71,6 @@ C {lab_pin.sym} 820 400 0 0 {name=l34 lab=sae}
 C {lab_pin.sym} 860 430 0 1 {name=l35 lab=out_blb}
 C {lab_pin.sym} 860 400 0 1 {name=l36 lab=vdd}
 T {output reset, minimum for sae load} 920 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M_RST_FALL_BL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l38 lab=sae}
-C {lab_pin.sym} 20 630 0 1 {name=l39 lab=fall_bl}
-C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vdd}
-T {internal reset, clears last decision, minimum} 80 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 600 0 0 {name=M_RST_FALL_BLB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 400 600 0 0 {name=l42 lab=sae}
-C {lab_pin.sym} 440 630 0 1 {name=l43 lab=fall_blb}
-C {lab_pin.sym} 440 600 0 1 {name=l44 lab=vdd}
-T {internal reset, clears last decision, minimum} 500 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=M_SET_P_IN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=l46 lab=out_bl}
@@ -98,12 +89,12 @@ C {lab_pin.sym} 400 800 0 0 {name=l54 lab=out_bl}
 C {lab_pin.sym} 440 830 0 1 {name=l55 lab=set_mid}
 C {lab_pin.sym} 440 800 0 1 {name=l56 lab=vss}
 T {NAND input, minimum to unload StrongARM output} 500 780 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=M_SET_N_FB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=M_SET_N_FB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 770 0 1 {name=l57 lab=set_mid}
 C {lab_pin.sym} 820 800 0 0 {name=l58 lab=q_b}
 C {lab_pin.sym} 860 830 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 860 800 0 1 {name=l60 lab=vss}
-T {NAND stack, 2x for series pull-down} 920 780 0 0 0.25 0.25 {}
+T {NAND stack, minimum, a two-stack on 2 fF is fast enough} 920 780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M_CLR_P_IN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l62 lab=out_blb}
@@ -122,21 +113,21 @@ C {lab_pin.sym} 820 1000 0 0 {name=l70 lab=out_blb}
 C {lab_pin.sym} 860 1030 0 1 {name=l71 lab=clr_mid}
 C {lab_pin.sym} 860 1000 0 1 {name=l72 lab=vss}
 T {NAND input, minimum to unload StrongARM output} 920 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M_CLR_N_FB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M_CLR_N_FB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l73 lab=clr_mid}
 C {lab_pin.sym} -20 1200 0 0 {name=l74 lab=q}
 C {lab_pin.sym} 20 1230 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l76 lab=vss}
-T {NAND stack, 2x for series pull-down} 80 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=M_OUT_N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NAND stack, minimum, a two-stack on 2 fF is fast enough} 80 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=M_OUT_N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1170 0 1 {name=l77 lab=dout}
 C {lab_pin.sym} 400 1200 0 0 {name=l78 lab=q_b}
 C {lab_pin.sym} 440 1230 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 440 1200 0 1 {name=l80 lab=vss}
-T {output inverter, drives dout wire and load} 500 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=M_OUT_P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output inverter, minimum, one digital input and its wire} 500 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=M_OUT_P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l82 lab=q_b}
 C {lab_pin.sym} 860 1230 0 1 {name=l83 lab=dout}
 C {lab_pin.sym} 860 1200 0 1 {name=l84 lab=vdd}
-T {output inverter, 2x nfet for equal edges} 920 1180 0 0 0.25 0.25 {}
+T {output inverter, minimum, light load on q_b} 920 1180 0 0 0.25 0.25 {}
