@@ -4,11 +4,16 @@
 # ============================================================================
 # usage: tclsh benches/devices.tcl                 (a command bench of signoff)
 #        tclsh benches/devices.tcl figures CORNER_LOG TYPICAL_LOG
+#        tclsh benches/devices.tcl lengths LVT_LOG
 #
 # Runs one 0.42/0.15 um nfet_01v8 and pfet_01v8 at |Vgs| = |Vds| = VDD twice:
 # with the corner's models, and with the typical device parameters at the
 # same supply and temperature.  A device is fast by its current over the
 # typical one, less one, in percent, and slow by the same figure negated.
+#
+# The sense amplifier's input pair sees a read bitline near 0.65 V.  A third
+# run at the corner prints nfet_01v8_lvt drain current at that gate for four
+# channel lengths, because the kit's short lvt bins carry a higher threshold.
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -27,6 +32,32 @@ run
 let nmos_ua = -1e6 * i(vdrain)
 let pmos_ua = -1e6 * i(vsource)
 print nmos_ua pmos_ua
+.endc
+.end
+"
+}
+
+# W 1 um at a 0.65 V gate and 0.7 V drain, one drain source a length
+set lengths {0p15 0.15 0p25 0.25 0p5 0.5 1p0 1}
+
+proc lvt_deck {header} {
+    set devices {}
+    set names {}
+    set printed {}
+    foreach {name length} $::lengths {
+        append devices "Vd_$name d_$name 0 0.7\n"
+        append devices "Xl_$name d_$name gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=$length nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        append names "let lvt_l${name}_ua = -1e6 * i(vd_$name)\n"
+        lappend printed lvt_l${name}_ua
+    }
+    return "devices: nfet_01v8_lvt drain current against channel length
+.include $header
+Vgate gate 0 0.65
+$devices.op
+.control
+run
+$names
+print $printed
 .endc
 .end
 "
@@ -74,6 +105,12 @@ proc figures {corner typical} {
     }
 }
 
+proc lengths {log} {
+    foreach {name length} $::lengths {
+        puts [format "lvt_l%s_ua = %.4g" $name [current $log lvt_l${name}_ua]]
+    }
+}
+
 proc slurp {path} {
     set file [open $path]
     set text [read $file]
@@ -81,14 +118,14 @@ proc slurp {path} {
     return $text
 }
 
-proc simulate {name header} {
+proc simulate {name header {make deck}} {
     set folder $::env(SIGNOFF_DIR)
     set path [file join $folder $name.spice]
     set file [open $path w]
     puts $file $header
     close $file
     set file [open [file join $folder $name.sp] w]
-    puts $file [deck $path]
+    puts $file [$make $path]
     close $file
     if {[catch {exec ngspice -b [file join $folder $name.sp] 2>@1} log]} {
         error "ngspice failed on $name: $log"
@@ -99,9 +136,16 @@ proc simulate {name header} {
     return $log
 }
 
-if {[lindex $argv 0] eq "figures"} {
-    figures [slurp [lindex $argv 1]] [slurp [lindex $argv 2]]
-} else {
-    set header [slurp $env(SIGNOFF_HEADER)]
-    figures [simulate corner $header] [simulate typical [typical $header]]
+switch -- [lindex $argv 0] {
+    figures {
+        figures [slurp [lindex $argv 1]] [slurp [lindex $argv 2]]
+    }
+    lengths {
+        lengths [slurp [lindex $argv 1]]
+    }
+    default {
+        set header [slurp $env(SIGNOFF_HEADER)]
+        figures [simulate corner $header] [simulate typical [typical $header]]
+        lengths [simulate lvt $header lvt_deck]
+    }
 }

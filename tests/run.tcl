@@ -69,6 +69,21 @@ check "devices: garbled log fails" {[catch {devices devices_garbled.log devices_
 check "devices: value printed twice fails" {[catch {devices devices_twice.log devices_typical.log}]}
 check "devices: missing log fails" {[catch {devices no_such.log devices_typical.log}]}
 
+proc lengths {log} {
+    global root cases
+    return [exec tclsh [file join $root benches devices.tcl] lengths [file join $cases $log]]
+}
+
+# lvt drain current at ss: 0.361, 0.847, 1.565 and 1.560 uA from L 0.15 to 1
+set values [figures [lengths devices_lvt_ss.log]]
+check "devices: lvt at L 0.15 um" {abs([dict get $values lvt_l0p15_ua] - 0.3612) < 0.0005}
+check "devices: lvt at L 0.25 um" {abs([dict get $values lvt_l0p25_ua] - 0.8474) < 0.0005}
+check "devices: lvt at L 0.5 um" {abs([dict get $values lvt_l0p5_ua] - 1.565) < 0.0005}
+check "devices: lvt at L 1 um" {abs([dict get $values lvt_l1p0_ua] - 1.560) < 0.0005}
+check "devices: garbled lvt current fails" {[catch {lengths devices_lvt_garbled.log}]}
+check "devices: missing lvt current fails" {[catch {lengths devices_lvt_missing.log}]}
+check "devices: missing lvt log fails" {[catch {lengths no_such.log}]}
+
 # ----------------------------------------------------------------------------
 # stimulus.tcl
 # ----------------------------------------------------------------------------
