@@ -26,7 +26,7 @@ save v(vdd) i(vwordline) i(vdin_column)
 + i(vline_pc) i(vline_eq) i(vline_cs) i(vline_sae)
 + i(vref_line_pc) i(vref_line_cs) i(vref_line_sae)
 + i(vpc_column) i(vpc_b_column) i(veq_b_column) i(vcs_column) i(vcs_b_column) i(vsae_column)
-+ i(vpc_ref) i(vcs_ref) i(vcs_b_ref) i(vsae_ref)
++ i(vpc_ref) i(vcs_ref) i(vcs_b_ref) i(vsae_ref) v(sae_column) v(sae_ref)
 foreach node $cell_nodes
   save v($node)
 end
@@ -49,6 +49,7 @@ benches/measure/mid_rail $&access0 $&supply
 * both columns and are left out.
 
 let joules = 1e15 * supply / 16
+let half = 0.5 * supply
 foreach first 0 16
   if $first = 0
     set phase = write
@@ -79,6 +80,22 @@ foreach first 0 16
     let {$phase}_ref_line_{$line}_fj = joules * charge / 16
     let {$phase}_ref_lines_fj = {$phase}_ref_lines_fj + joules * charge / 16
   end
+
+  * Sense pins and sae lines split by the column's own sae: the decision with
+  * the SR latch and dout while it is above half VDD, and the precharge of
+  * the amplifier's nodes while it is below.
+  benches/measure/split_charge vcol_sense sae_column $&half $&from $&to
+  let {$phase}_col_sense_decide_fj = joules * charge_above
+  let {$phase}_col_sense_precharge_fj = joules * charge_below
+  benches/measure/split_charge vref_sense sae_ref $&half $&from $&to
+  let {$phase}_ref_sense_decide_fj = joules * charge_above
+  let {$phase}_ref_sense_precharge_fj = joules * charge_below
+  benches/measure/split_charge vline_sae sae_column $&half $&from $&to
+  let {$phase}_col_line_sae_decide_fj = joules * charge_above / 16
+  let {$phase}_col_line_sae_precharge_fj = joules * charge_below / 16
+  benches/measure/split_charge vref_line_sae sae_ref $&half $&from $&to
+  let {$phase}_ref_line_sae_decide_fj = joules * charge_above / 16
+  let {$phase}_ref_line_sae_precharge_fj = joules * charge_below / 16
 
   * charge delivered into each line while it rises, for comparison
   foreach probe pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column pc_ref cs_ref cs_b_ref sae_ref
@@ -125,6 +142,10 @@ foreach phase write read
   end
   foreach line pc cs sae
     print {$phase}_ref_line_{$line}_fj
+  end
+  foreach column col ref
+    print {$phase}_{$column}_sense_decide_fj {$phase}_{$column}_sense_precharge_fj
+    print {$phase}_{$column}_line_sae_decide_fj {$phase}_{$column}_line_sae_precharge_fj
   end
   foreach probe pc_column pc_b_column eq_b_column cs_column cs_b_column sae_column pc_ref cs_ref cs_b_ref sae_ref
     print {$phase}_rising_{$probe}_fj

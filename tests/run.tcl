@@ -165,6 +165,18 @@ check "mid_rail: rails only" {[near $values rails_only 0 0]}
 check "mid_rail: one node between the rails" {[near $values with_middle 1 0]}
 check "mid_rail: missing node fails" {[near $values missing_failed 1 0] && [dict get $values missing_nodes] > 0}
 
+set values [measure measure_split.sp]
+check "split_charge: 12 fC while the node is high" {[near $values above_fc 12 0.05]}
+check "split_charge: 8 fC while it is low" {[near $values below_fc 8 0.05]}
+check "split_charge: window from 15 ns, 6 and 4 fC" {[near $values late_above_fc 6 0.05] && [near $values late_below_fc 4 0.05]}
+check "split_charge: level never reached, all below" {[near $values never_above_fc 0 0.05] && [near $values never_below_fc 20 0.05]}
+check "split_charge: clean splits do not fail" {[near $values clean_failed 0 0]}
+check "split_charge: reversed window fails" {[near $values reversed_failed 1 0]}
+check "split_charge: window past the run fails" {[near $values outside_failed 1 0]}
+check "split_charge: missing node fails" {[near $values missing_node_failed 1 0]}
+check "split_charge: missing source fails" {[near $values missing_source_failed 1 0]}
+check "split_charge: garbled level fails" {[near $values garbled_failed 1 0]}
+
 # ----------------------------------------------------------------------------
 # model.tcl, its steps on given data
 # ----------------------------------------------------------------------------
