@@ -69,6 +69,21 @@ check "devices: garbled log fails" {[catch {devices devices_garbled.log devices_
 check "devices: value printed twice fails" {[catch {devices devices_twice.log devices_typical.log}]}
 check "devices: missing log fails" {[catch {devices no_such.log devices_typical.log}]}
 
+proc lengths {log} {
+    global root cases
+    return [exec tclsh [file join $root benches devices.tcl] lengths [file join $cases $log]]
+}
+
+# lvt drain current at ss: 0.361, 0.847, 1.565 and 1.560 uA from L 0.15 to 1
+set values [figures [lengths devices_lvt_ss.log]]
+check "devices: lvt at L 0.15 um" {abs([dict get $values lvt_l0p15_ua] - 0.3612) < 0.0005}
+check "devices: lvt at L 0.25 um" {abs([dict get $values lvt_l0p25_ua] - 0.8474) < 0.0005}
+check "devices: lvt at L 0.5 um" {abs([dict get $values lvt_l0p5_ua] - 1.565) < 0.0005}
+check "devices: lvt at L 1 um" {abs([dict get $values lvt_l1p0_ua] - 1.560) < 0.0005}
+check "devices: garbled lvt current fails" {[catch {lengths devices_lvt_garbled.log}]}
+check "devices: missing lvt current fails" {[catch {lengths devices_lvt_missing.log}]}
+check "devices: missing lvt log fails" {[catch {lengths no_such.log}]}
+
 # ----------------------------------------------------------------------------
 # stimulus.tcl
 # ----------------------------------------------------------------------------
@@ -149,6 +164,18 @@ check "supply_charge: window past the run fails" {[near $values late_failed 1 0]
 check "mid_rail: rails only" {[near $values rails_only 0 0]}
 check "mid_rail: one node between the rails" {[near $values with_middle 1 0]}
 check "mid_rail: missing node fails" {[near $values missing_failed 1 0] && [dict get $values missing_nodes] > 0}
+
+set values [measure measure_split.sp]
+check "split_charge: 12 fC while the node is high" {[near $values above_fc 12 0.05]}
+check "split_charge: 8 fC while it is low" {[near $values below_fc 8 0.05]}
+check "split_charge: window from 15 ns, 6 and 4 fC" {[near $values late_above_fc 6 0.05] && [near $values late_below_fc 4 0.05]}
+check "split_charge: level never reached, all below" {[near $values never_above_fc 0 0.05] && [near $values never_below_fc 20 0.05]}
+check "split_charge: clean splits do not fail" {[near $values clean_failed 0 0]}
+check "split_charge: reversed window fails" {[near $values reversed_failed 1 0]}
+check "split_charge: window past the run fails" {[near $values outside_failed 1 0]}
+check "split_charge: missing node fails" {[near $values missing_node_failed 1 0]}
+check "split_charge: missing source fails" {[near $values missing_source_failed 1 0]}
+check "split_charge: garbled level fails" {[near $values garbled_failed 1 0]}
 
 # ----------------------------------------------------------------------------
 # model.tcl, its steps on given data
