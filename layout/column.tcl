@@ -12,7 +12,7 @@
 
 set array_h     52.37
 set driver_h    8.95
-set sense_h     21.49
+set sense_h     18.07
 set din_x       1.655   ;# write driver's din track, the array's vdd track
 set m2_w        0.14
 
@@ -25,8 +25,8 @@ set cs_b_d      0.265
 set cs_d        0.785
 set vdd_wr_d    1.585
 set vdd_data_d  7.10
-set sae_d       7.03
-set vdd_sen_d   8.865
+set sae_d       9.325
+set vdd_sen_d   8.18
 
 # wordlines of the array, rows paired about their shared bitline contacts
 set rows        16

@@ -13,7 +13,7 @@
 
 set array_h     52.37
 set driver_h    7.30
-set sense_h     21.49
+set sense_h     18.07
 set din_x       1.655   ;# write driver's din track, the array's vdd track
 set cvdd_x      0.92
 set via         0.26    ;# via1 as Magic draws it, enclosures included
@@ -26,8 +26,8 @@ set cs_d        0.76
 set vdd_wr_d    3.32
 set cs_b_d      4.885
 set vdd_data_d  5.535
-set sae_d       7.03
-set vdd_sen_d   8.865
+set sae_d       9.325
+set vdd_sen_d   8.18
 
 # array rows: wordlines and the n-tap rows between row pairs
 set rows        16

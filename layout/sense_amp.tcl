@@ -5,11 +5,18 @@
 # depth below is measured down from its top edge (y = -depth).
 #
 # The lvt input pair is one strip of four fingers in the order A B B A (A on
-# bl, B on blb) between two dummy polys.  Its two tail regions reach the tail
-# device through a diffusion bar on the right.  The resets and the latch PMOS
-# follow, with the latch drawn as two inverters whose gates run on into two
-# NMOS rows.  The SR latch is two NAND2 stacks sharing their feedback gates,
-# and the output inverter closes the block.
+# bl, B on blb) between two dummy polys, with the A gates contacted on the
+# left under bl and the B gates on the right under blb.  The two latch nfets
+# sit right under the strip, the latch pfets, n-tap and resets follow, and
+# the tail hangs under the resets on their sae poly.  The SR latch is two
+# NAND2 stacks sharing their feedback gates, and the output inverter closes
+# the block.
+#
+# A read charges the amplifier's inner nodes, so they are kept small: each
+# fall node reaches its latch nfet on a short li run, the tail's two strip
+# regions reach the tail device on the middle met2 track instead of a
+# diffusion bar, the out nodes cross over on li and one met1 run, and the
+# tail and both resets share one sae poly with a single contact.
 
 # The kit's SRAM library holds a cell of this name on Magic's search path,
 # so the cell is created empty before it is loaded.
@@ -21,34 +28,38 @@ load sense_amp
 # ----------------------------------------------------------------------------
 
 set pitch       1.84
-set height      21.49
+set height      18.07
 set ct          0.17    ;# licon and mcon
 set via         0.26    ;# via1 as Magic draws it, enclosures included
 set li_over     0.08    ;# li.5
 set well_over   0.18    ;# difftap.8 and difftap.10
 
-# x, input and tail strips W 0.75 with gate pads left and tail bar right
-set in_x1       0.545
-set in_x2       1.295
-set inpad_x1    0.185   ;# licon.14 from the strip
-set bar_x1      1.565   ;# difftap.3 from the strip
-set bar_x2      1.715
-set fcol_x1     1.52    ;# fall_bl column over the bar
-set sae_x1      0.25    ;# poly joining the tail gates, poly.4 from the strip
+# x, input strip W 0.42 on the column centre, gate pads at both sides
+set in_x1       0.71
+set in_x2       1.13
+set pad_x1      0.155   ;# A gate contacts, licon.14 from the strip
+set fblb_x1     0.495   ;# fall_blb li column, li.3 from the strip contacts
 
-# x, two-gate rows, tight (resets, output) and wide (latch)
-set tct_x1      0.405
-set tg_x1       0.63
-set tg_x2       0.78
-set trow_x1     0.365
+# x, latch: wide gates with the nfets in two half rows, tight resets
 set wct_x1      0.26
 set wg_x1       0.485
 set wg_x2       0.635
 set wrow_x1     0.22
-set n1_x1       0.94    ;# latch NMOS rows, each one inverter's half
-set n2_x2       0.90
+set nu_x2       0.90    ;# LN_BLB half row, poly.4 to the right gate
+set nd_x1       0.94    ;# LN_BL half row, poly.4 to the left gate
+set nuct_x1     0.69    ;# inner contact of LN_BLB
+set ndct_x1     0.98    ;# inner contact of LN_BL
+set oblc_x1     0.775   ;# out_bl li column, li.3 from the right gate contact
+set lgct_x1     0.65    ;# left gate contact, li.3 from LP_BLB's contact
+set tct_x1      0.405
+set tg_x1       0.63
+set tg_x2       0.78
+set trow_x1     0.365
+set tail_x2     1.045   ;# tail and output half rows
+set sae_x1      1.30    ;# sae contact, licon.14 from the tail row
 set leg_x1      0.135   ;# SR legs W 0.42, difftap.3 to the next column
 set leg_x2      0.555
+set ptap_x1     0.15
 
 # depths, input pair at a gate pitch of 0.80 (L 0.5 and a 0.30 region)
 set dum1_d1     0.35
@@ -58,60 +69,48 @@ set gate_pitch  0.80
 set in_l        0.50
 set in_d2       4.395
 set dum2_d1     4.47
-set jog_d1      4.55    ;# fall_blb moves from the middle track to bl's
+set fjog_d1     4.925   ;# fall_blb turns to the LN_BLB contact
 
-# depths, p-tap and tail (two fingers)
-set ptap_d1     5.045
-set ptap_d2     5.315
-set tail_d1     5.585   ;# difftap.3 below the p-tap
-set sae1_d1     5.87
-set tmid_d1     6.02
-set sae2_d1     6.32
-set tail_d2     6.755
-set saect_d1    6.945   ;# licon.14 below the tail strip
-
-# depths, resets and latch
-set well1_d1    7.15    ;# difftap.9 below the tail strip
-set pr1_d1      7.35    ;# licon.9 below the sae contact
-set pr2_d1      8.04
-set ntap1_d1    8.73
-set pl_d1       9.27
-set well1_d2    9.87
-set lgr_d1      9.925   ;# latch gate contacts, staggered as in the precharger
-set lgl_d1      10.355
-set n1_d1       10.72   ;# LN_BL row W 0.64
-set n2_d1       11.63   ;# LN_BLB row W 0.64
+# depths, latch nfets, cross-over, latch pfets, n-tap and resets
+set nu_d1       5.31    ;# LN_BLB, its gate end cap poly.2 from the dummy
+set nd_d1       6.00    ;# LN_BL and the p-tap, difftap.3 below LN_BLB
+set rgct_d1     6.61    ;# right gate contact, licon.14 below LN_BL
+set cross_d1    6.95    ;# out_bl li and left gate contact, li.3
+set well1_d1    6.76    ;# difftap.9 below LN_BL
+set lp_d1       7.355   ;# licon.9 and psdm.5a below the left gate contact
+set ntap1_d1    8.045
+set rst_d1      8.585
+set sbar_d1     9.135   ;# sae poly bar, poly.8 below the resets
+set saect_d1    9.24    ;# licon.9 and psdm.5a below the resets
+set well1_d2    9.185
+set tail_d1     9.535   ;# difftap.9 below the well, met1.2 from the sae line
 
 # depths, SR latch
-set sleg_d1     12.54
-set gblb_d1     12.815  ;# out_blb contact on the right leg's gate
-set gbl_d1      13.355  ;# out_bl contact on the left leg's gate
-set nbar_d1     13.945  ;# NMOS bar W 0.84
-set nbar_d2     14.785
-set sgl_d1      14.975
-set sgr_d1      15.405
-set well2_d1    15.39
-set pbar_d1     15.81
-set pbar_d2     16.23
-set pgblb_d1    16.65   ;# out_blb contact below the PMOS bar, licon.9
-set pgbl_d1     17.19
-set plct_d1     17.61
-set pleg_d2     17.84
-set ntap2_d1    18.11
+set sleg_d1     10.225  ;# difftap.3 below the tail row
+set gblb_d1     10.50   ;# out_blb contact on the right leg's gate
+set gbl_d1      11.04   ;# out_bl contact on the left leg's gate
+set nbar_d1     11.63   ;# feedback end caps poly.2 from the left leg's pad
+set sgl_d1      12.24
+set sgr_d1      12.67
+set well2_d1    12.655
+set pbar_d1     13.075
+set pgblb_d1    13.915  ;# out_blb contact below the PMOS bar, licon.9
+set pgbl_d1     14.455
+set plct_d1     14.875
+set pleg_d2     15.105
+set ntap2_d1    15.375
 
 # depths, output inverter
-set op_d1       18.65   ;# OUT_P two fingers W 0.84
-set op_d2       19.49
-set qbct_d1     19.725
-set well2_d2    19.67
-set on_d1       20.085  ;# OUT_N two fingers W 0.42
-set on_d2       20.505
-set dout_d1     20.63
-set ptap2_d1    21.04
+set op_d1       15.915
+set qbct_d1     16.57   ;# q_b contact, licon.9 and psdm.5a below OUT_P
+set well2_d2    16.515
+set on_d1       16.93   ;# licon.14 below the q_b contact
+set ptap2_d1    17.62
 
 # metal 2 tracks
 set vss_x       0.185
 set bl_x        0.55
+set via_shift   0.15    ;# gate vias moved off the tail vias' depth, met2.2
 set mid_x       0.92
 set m2_w        0.14
 
@@ -153,12 +152,16 @@ proc gate_contact {x d {along x}} {
     contact pc $x $d $along
 }
 
-# via1 with its met1 and met2 pads, centred at x d
-proc via1 {x d} {
+# via1 with its met1 and met2 pads, centred at x d; the longer enclosure runs
+# along x on met1 and along d on met2 (track), or along x (wide) or d (tall)
+# on both
+proc via1 {x d {pads track}} {
     set h [expr {$::via / 2}]
-    rect m1 [expr {$x - $h - 0.03}] [expr {$d - $h}] [expr {$x + $h + 0.03}] [expr {$d + $h}]
+    set m1 [expr {$pads eq "tall" ? 0.0 : 0.03}]
+    set m2 [expr {$pads eq "wide" ? 0.03 : 0.0}]
+    rect m1 [expr {$x - $h - $m1}] [expr {$d - $h - 0.03 + $m1}] [expr {$x + $h + $m1}] [expr {$d + $h + 0.03 - $m1}]
     rect v1 [expr {$x - $h}] [expr {$d - $h}] [expr {$x + $h}] [expr {$d + $h}]
-    rect m2 [expr {$x - $h}] [expr {$d - $h - 0.03}] [expr {$x + $h}] [expr {$d + $h + 0.03}]
+    rect m2 [expr {$x - $h - $m2}] [expr {$d - $h - 0.03 + $m2}] [expr {$x + $h + $m2}] [expr {$d + $h + 0.03 - $m2}]
 }
 
 # via2 with its met2 and met3 pads, centred at x d
@@ -169,13 +172,19 @@ proc via2 {x d} {
 }
 
 # an mcon on a contact, with met1 out to a via1 at x_via
-proc mcon_to {x d x_via} {
+proc mcon_to {x d x_via {pads track}} {
     cut mcon $x $d
     set c [expr {$d + $::ct / 2}]
     set x1 [expr {min($x - 0.06, $x_via - $::via / 2 - 0.03)}]
     set x2 [expr {max($x + $::ct + 0.06, $x_via + $::via / 2 + 0.03)}]
     rect m1 $x1 [expr {$c - $::via / 2}] $x2 [expr {$c + $::via / 2}]
-    via1 $x_via $c
+    via1 $x_via $c $pads
+}
+
+# an mcon on a contact with a via1 right over it
+proc stack {x d} {
+    cut mcon $x $d
+    via1 [expr {$x + $::ct / 2}] [expr {$d + $::ct / 2}] tall
 }
 
 # a vertical metal 2 track from depth d1 to d2
@@ -186,27 +195,28 @@ proc track {x d1 d2} {
 # a met1 line across the pitch around a contact row at depth d
 proc line {d} { rect m1 0 [expr {$d - 0.055}] $::pitch [expr {$d + $::ct + 0.055}] }
 
+# a contact row centred between depths d1 and d2
+proc row_ct {d1 d2} { expr {($d1 + $d2) / 2 - $::ct / 2} }
+
 set h        [expr {$ct / 2}]
 set centre   [expr {$pitch / 2}]
 set mct_x1   [expr {$centre - $h}]
 set blb_x    [expr {$pitch - $bl_x}]
-set blbv_x   [expr {$blb_x + 0.02}] ;# keeps met2.2 from the fall_blb via
-set tct_x2   [expr {$pitch - $tct_x1 - $ct}]
+set padb_x1  [expr {$pitch - $pad_x1 - $ct}]
+set fbl_x1   [expr {$pitch - $fblb_x1 - $ct}]
 set wct_x2   [expr {$pitch - $wct_x1 - $ct}]
-set tg_x3    [expr {$pitch - $tg_x2}]
-set tg_x4    [expr {$pitch - $tg_x1}]
 set wg_x3    [expr {$pitch - $wg_x2}]
 set wg_x4    [expr {$pitch - $wg_x1}]
-
-# a contact row centred between depths d1 and d2
-proc row_ct {d1 d2} { expr {($d1 + $d2) / 2 - $::ct / 2} }
+set tct_x2   [expr {$pitch - $tct_x1 - $ct}]
+set tg_x3    [expr {$pitch - $tg_x2}]
+set tg_x4    [expr {$pitch - $tg_x1}]
 
 # ----------------------------------------------------------------------------
 # Input pair
 # ----------------------------------------------------------------------------
 # Regions down the strip: fall_bl, A, tail, B, fall_blb, B, tail, A, fall_bl.
-# The tail regions reach the bar through stems that keep poly.4 from the
-# gates, so the tail node needs no metal.
+# fall_bl leaves both ends on li to the right, fall_blb the middle on li to
+# the left, and the gate polys pass under those columns to their pads.
 
 set gates {}
 for {set i 0} {$i < 4} {incr i} { lappend gates [expr {$gate1_d1 + $i * $gate_pitch}] }
@@ -216,157 +226,173 @@ rect ndiff $in_x1 $in_d1 $in_x2 $in_d2
 foreach d [list $dum1_d1 $dum2_d1] {
     rect poly [expr {$in_x1 - 0.13}] $d [expr {$in_x2 + 0.13}] [expr {$d + $in_l}]
 }
-foreach d $gates {
-    rect poly [expr {$inpad_x1 - 0.05}] $d [expr {$in_x2 + 0.13}] [expr {$d + $in_l}]
+foreach d $gates side {a b b a} shift [list -$via_shift $via_shift -$via_shift $via_shift] {
+    if {$side eq "a"} {
+        rect poly [expr {$pad_x1 - 0.05}] $d [expr {$in_x2 + 0.13}] [expr {$d + $in_l}]
+        set x $pad_x1
+        set track $bl_x
+    } else {
+        rect poly [expr {$in_x1 - 0.13}] $d [expr {$padb_x1 + $ct + 0.05}] [expr {$d + $in_l}]
+        set x $padb_x1
+        set track $blb_x
+    }
     rect nfetlvt $in_x1 $d $in_x2 [expr {$d + $in_l}]
-    contact pc $inpad_x1 [expr {$d + $in_l / 2 - $h}] x
-}
-foreach d [list [expr {$g1 + $in_l}] [expr {$g3 + $in_l}]] {
-    rect ndiff $in_x2 [expr {$d + 0.075}] $bar_x1 [expr {$d + 0.225}]
+    set c [expr {$d + $in_l / 2 - $h}]
+    contact pc $x $c
+    cut mcon $x $c
+    set v [expr {$c + $h + $shift}]
+    rect m1 [expr {min($x - 0.06, $track - 0.16)}] [expr {$c - 0.045}] [expr {max($x + $ct + 0.06, $track + 0.16)}] [expr {$c + $ct + 0.045}]
+    rect m1 [expr {$track - 0.16}] [expr {min($c + $h, $v) - 0.13}] [expr {$track + 0.16}] [expr {max($c + $h, $v) + 0.13}]
+    via1 $track $v
 }
 
-# fall_bl at both ends, over to its column on the right
 set r1_d [expr {$in_d1 + 0.06}]
+set r2_d [expr {$g1 + $in_l + 0.065}]
 set r3_d [expr {$g2 + $in_l + 0.065}]
+set r4_d [expr {$g3 + $in_l + 0.065}]
 set r5_d [expr {$in_d2 - 0.06 - $ct}]
+
+# fall_bl: both ends out to the right column
 foreach d [list $r1_d $r5_d] {
     contact ndc $mct_x1 $d
-    rect li $mct_x1 $d [expr {$fcol_x1 + $ct}] [expr {$d + $ct}]
+    rect li $mct_x1 $d [expr {$fbl_x1 + $ct}] [expr {$d + $ct}]
 }
+rect li $fbl_x1 $r1_d [expr {$fbl_x1 + $ct}] [expr {$r5_d + $ct}]
+
+# fall_blb: the middle out to the left column
 contact ndc $mct_x1 $r3_d
+rect li $fblb_x1 $r3_d [expr {$mct_x1 + $ct}] [expr {$r3_d + $ct}]
+rect li $fblb_x1 $r3_d [expr {$fblb_x1 + $ct}] [expr {$fjog_d1 + $ct}]
 
-# A gates to bl, B gates to blb, fall_blb up to the middle track
-foreach d [list $g1 $g2 $g3 $g4] x [list $bl_x $blbv_x $blbv_x $bl_x] {
-    mcon_to $inpad_x1 [expr {$d + $in_l / 2 - $h}] $x
+# tail: both regions up to the middle track
+foreach d [list $r2_d $r4_d] {
+    contact ndc $mct_x1 $d
+    mcon_to $mct_x1 $d $mid_x wide
 }
-mcon_to $mct_x1 $r3_d $mid_x
 
 # ----------------------------------------------------------------------------
-# Tail
+# Latch nfets
 # ----------------------------------------------------------------------------
+# Two half rows: LN_BLB on the left gate (out_bl), LN_BL below it on the
+# right gate (out_blb).  Each fall node lands on the outer contact of its
+# own row, and the p-tap sits beside LN_BL.
 
-set ptap_ct  [row_ct $ptap_d1 $ptap_d2]
-set vss1_ct  [expr {$tail_d1 + 0.06}]
-set vss2_ct  [expr {$tail_d2 - 0.06 - $ct}]
+set nu_d2  [expr {$nu_d1 + 0.42}]
+set nd_d2  [expr {$nd_d1 + 0.42}]
+set nu_ct  [row_ct $nu_d1 $nu_d2]
+set nd_ct  [row_ct $nd_d1 $nd_d2]
+set lp_d2  [expr {$lp_d1 + 0.42}]
 
-rect psd [expr {$in_x1 - 0.4}] $ptap_d1 $in_x2 $ptap_d2
-foreach x [list 0.27 $mct_x1] { contact psc $x $ptap_ct x ; cut mcon $x $ptap_ct }
+rect ndiff $wrow_x1 $nu_d1 $nu_x2 $nu_d2
+rect ndiff $nd_x1 $nd_d1 [expr {$pitch - $wrow_x1}] $nd_d2
+rect poly $wg_x1 [expr {$nu_d1 - 0.13}] $wg_x2 [expr {$lp_d2 + 0.13}]
+rect poly $wg_x3 [expr {$nd_d1 - 0.13}] $wg_x4 [expr {$lp_d2 + 0.13}]
 
-rect ndiff $in_x1 $tail_d1 $in_x2 $tail_d2
-rect ndiff $in_x2 [expr {$tmid_d1 + 0.075}] $bar_x2 [expr {$tmid_d1 + 0.225}]
-rect ndiff $bar_x1 [expr {$g1 + $in_l + 0.075}] $bar_x2 [expr {$tmid_d1 + 0.225}]
-foreach d [list $sae1_d1 $sae2_d1] {
-    rect poly $sae_x1 $d [expr {$in_x2 + 0.13}] [expr {$d + 0.15}]
-}
-rect poly $sae_x1 $sae1_d1 [expr {$sae_x1 + 0.15}] [expr {$saect_d1 + 0.16}]
-foreach d [list $vss1_ct $vss2_ct] { contact ndc $mct_x1 $d ; cut mcon $mct_x1 $d }
-rect m1 0 [expr {$ptap_ct - 0.055}] $pitch [expr {$vss1_ct + $ct + 0.055}]
-line $vss2_ct
+# fall_blb over to LN_BLB's outer contact
+rect li $wct_x1 $fjog_d1 [expr {$fblb_x1 + $ct}] [expr {$fjog_d1 + $ct}]
+rect li $wct_x1 $fjog_d1 [expr {$wct_x1 + $ct}] [expr {$nu_ct + $ct + $li_over}]
+cut ndc $wct_x1 $nu_ct
 
-# fall_bl column from the strip ends down to the resets
-rect li $fcol_x1 $r1_d [expr {$fcol_x1 + $ct}] [expr {$pr1_d1 + 0.125 + $ct}]
+# fall_bl down past LN_BLB and over to LN_BL's outer contact
+rect li $fbl_x1 $r5_d [expr {$fbl_x1 + $ct}] [expr {$nu_ct + $ct}]
+rect li $fbl_x1 $nu_ct [expr {$wct_x2 + $ct}] [expr {$nu_ct + $ct}]
+rect li $wct_x2 $nu_ct [expr {$wct_x2 + $ct}] [expr {$nd_ct + $ct + $li_over}]
+cut ndc $wct_x2 $nd_ct
 
-# fall_blb from the middle track over to bl's track
-track $mid_x [expr {$r3_d + $h}] [expr {$jog_d1 + 0.14}]
-rect m2 [expr {$bl_x - $m2_w / 2}] $jog_d1 [expr {$mid_x + $m2_w / 2}] [expr {$jog_d1 + 0.14}]
+# p-tap to the vss track
+set ptap_x2 [expr {$ptap_x1 + 0.26}]
+set ptct_x1 [expr {$ptap_x1 + 0.045}]
+rect psd $ptap_x1 $nd_d1 $ptap_x2 $nd_d2
+contact psc $ptct_x1 $nd_ct
+cut mcon $ptct_x1 $nd_ct
+via1 $vss_x [expr {$nd_ct + $h}]
+rect m1 [expr {$vss_x - 0.16}] [expr {$nd_ct - 0.03}] [expr {$ptct_x1 + $ct + 0.06}] [expr {$nd_ct + $ct + 0.03}]
 
 # ----------------------------------------------------------------------------
-# Sense enable, resets and latch PMOS
+# Cross-over, latch pfets, n-tap and resets
 # ----------------------------------------------------------------------------
-# One poly joins the tail gates and the four reset gates, and one contact
-# under the sae line serves them all.
+# out_bl stays on li: LN_BL's inner contact, the left gate contact and the
+# right column down to LP_BL.  out_blb runs on met1 from LN_BLB's inner
+# contact to the right gate contact and LP_BLB, over the out_bl li.
 
-set pr1_ct   [row_ct $pr1_d1 [expr {$pr1_d1 + 0.42}]]
-set pr2_ct   [row_ct $pr2_d1 [expr {$pr2_d1 + 0.42}]]
-set ntap1_ct [row_ct $ntap1_d1 [expr {$ntap1_d1 + 0.27}]]
-set pl_ct    [row_ct $pl_d1 [expr {$pl_d1 + 0.42}]]
+set rgct_x1 [expr {($wg_x3 + $wg_x4) / 2 - $h}]
+set lp_ct   [row_ct $lp_d1 $lp_d2]
+set ntap_ct [row_ct $ntap1_d1 [expr {$ntap1_d1 + 0.27}]]
+set rst_d2  [expr {$rst_d1 + 0.42}]
+set rst_ct  [row_ct $rst_d1 $rst_d2]
 
-gate_contact $mct_x1 $saect_d1
-rect poly $sae_x1 [expr {$saect_d1 + 0.01}] $tg_x4 [expr {$saect_d1 + 0.16}]
-rect poly $tg_x1 [expr {$saect_d1 - 0.08}] $tg_x4 [expr {$saect_d1 + $ct + 0.08}]
-cut mcon $mct_x1 $saect_d1
-rect m1 0 [expr {$saect_d1 - 0.03}] $pitch [expr {$saect_d1 + $ct + 0.03}]
-pair poly $tg_x1 [expr {$saect_d1 + 0.01}] $tg_x2 [expr {$pr2_d1 + 0.42 + 0.13}]
-
-rect pdiff $trow_x1 $pr1_d1 [expr {$pitch - $trow_x1}] [expr {$pr1_d1 + 0.42}]
-rect pdiff $trow_x1 $pr2_d1 [expr {$pitch - $trow_x1}] [expr {$pr2_d1 + 0.42}]
+rect pdiff $wrow_x1 $lp_d1 [expr {$pitch - $wrow_x1}] $lp_d2
 rect nsd 0 $ntap1_d1 $pitch [expr {$ntap1_d1 + 0.27}]
-rect pdiff $wrow_x1 $pl_d1 [expr {$pitch - $wrow_x1}] [expr {$pl_d1 + 0.42}]
+rect pdiff $trow_x1 $rst_d1 [expr {$pitch - $trow_x1}] $rst_d2
 rect nwell -$well_over $well1_d1 [expr {$pitch + $well_over}] $well1_d2
 
-foreach d [list $pr1_ct $pr2_ct] {
-    foreach x [list $tct_x1 $mct_x1 $tct_x2] { contact pdc $x $d }
-}
-contact nsc $mct_x1 $ntap1_ct x
-foreach x [list $wct_x1 $mct_x1 $wct_x2] { contact pdc $x $pl_ct }
+# out_bl on li
+contact ndc $ndct_x1 $nd_ct
+rect li $oblc_x1 [expr {$nd_ct - $li_over}] [expr {$ndct_x1 + $ct}] [expr {$nd_ct + $ct + $li_over}]
+rect li $oblc_x1 $nd_ct [expr {$oblc_x1 + $ct}] [expr {$cross_d1 + $ct}]
+rect poly $wg_x1 [expr {$cross_d1 - 0.08}] [expr {$lgct_x1 + $ct + 0.05}] [expr {$cross_d1 + $ct + 0.08}]
+gate_contact $lgct_x1 $cross_d1
+rect li $lgct_x1 $cross_d1 [expr {$wct_x2 + $ct}] [expr {$cross_d1 + $ct}]
+rect li $wct_x2 $cross_d1 [expr {$wct_x2 + $ct}] [expr {$lp_ct + $ct}]
 
-# vdd down the middle, out_blb and out_bl down the sides
-rect li $mct_x1 $pr1_ct [expr {$mct_x1 + $ct}] [expr {$pl_ct + $ct}]
-cut mcon $mct_x1 $ntap1_ct
-line $ntap1_ct
-pair li $tct_x1 $pr2_ct [expr {$tct_x1 + $ct}] [expr {$pl_ct + $ct}]
-pair li $wct_x1 $pl_ct [expr {$tct_x1 + $ct}] [expr {$pl_ct + $ct}]
+# out_blb on met1
+contact ndc $nuct_x1 $nu_ct
+gate_contact $rgct_x1 $rgct_d1
+set m1_x1 [expr {$nuct_x1 - 0.03}]
+set m1_x2 [expr {$nuct_x1 + $ct + 0.03}]
+foreach {x d} [list $nuct_x1 $nu_ct $rgct_x1 $rgct_d1 $wct_x1 $lp_ct] { cut mcon $x $d }
+rect m1 $m1_x1 [expr {$nu_ct - 0.06}] $m1_x2 [expr {$lp_ct + $ct + 0.03}]
+rect m1 $m1_x1 [expr {$rgct_d1 - 0.03}] [expr {$rgct_x1 + $ct + 0.06}] [expr {$rgct_d1 + $ct + 0.03}]
+rect m1 [expr {$wct_x1 - 0.06}] [expr {$lp_ct - 0.03}] $m1_x2 [expr {$lp_ct + $ct + 0.03}]
 
-# fall_blb and fall_bl land on the first reset row
-rect li $tct_x2 [expr {$pr1_ct - $li_over}] [expr {$fcol_x1 + $ct}] [expr {$pr1_ct + $ct + $li_over}]
-mcon_to $tct_x1 $pr1_ct $bl_x
-mcon_to $tct_x2 $pr1_ct $blb_x
+# latch pfet contacts, vdd down the middle through the n-tap
+foreach x [list $wct_x1 $mct_x1 $wct_x2] { contact pdc $x $lp_ct }
+foreach x [list $tct_x1 $mct_x1 $tct_x2] { contact pdc $x $rst_ct }
+cut nsc $mct_x1 $ntap_ct
+cut mcon $mct_x1 $ntap_ct
+line $ntap_ct
+rect li $mct_x1 $lp_ct [expr {$mct_x1 + $ct}] [expr {$rst_ct + $ct}]
+
+# out nodes on down to the resets, then onto the bl and blb tracks
+pair li $wct_x1 $lp_ct [expr {$wct_x1 + $ct}] [expr {$rst_ct + $ct}]
+pair li $wct_x1 $rst_ct [expr {$tct_x1 + $ct}] [expr {$rst_ct + $ct}]
+mcon_to $tct_x1 $rst_ct $bl_x
+mcon_to $tct_x2 $rst_ct $blb_x
 
 # ----------------------------------------------------------------------------
-# Latch NMOS
+# Sense enable and tail
 # ----------------------------------------------------------------------------
-# The PMOS bar's gates run on into the two NMOS rows: the right gate
-# (out_blb) through LN_BL, the left one (out_bl) past it into LN_BLB.
+# The reset gates meet in a poly bar under the well, and the left one runs
+# on as the tail's gate.
 
-set n1_d2  [expr {$n1_d1 + 0.64}]
-set n2_d2  [expr {$n2_d1 + 0.64}]
-set n1_top [expr {$n1_d1 + 0.06}]
-set n1_bot [expr {$n1_d2 - 0.06 - $ct}]
-set n2_top [expr {$n2_d1 + 0.06}]
-set n2_bot [expr {$n2_d2 - 0.06 - $ct}]
+set tail_d2  [expr {$tail_d1 + 0.42}]
+set tail_ct  [row_ct $tail_d1 $tail_d2]
 
-rect poly $wg_x1 [expr {$pl_d1 - 0.13}] $wg_x2 [expr {$n2_d2 + 0.13}]
-rect poly $wg_x3 [expr {$pl_d1 - 0.13}] $wg_x4 [expr {$n1_d2 + 0.13}]
-gate_contact [expr {$pitch - 0.60 - $ct}] $lgr_d1 d
-gate_contact 0.60 $lgl_d1 d
-rect li $wct_x1 $lgr_d1 [expr {$pitch - 0.60}] [expr {$lgr_d1 + $ct}]
-rect li 0.60 $lgl_d1 [expr {$wct_x2 + $ct}] [expr {$lgl_d1 + $ct}]
-rect li $wct_x2 $pl_ct [expr {$wct_x2 + $ct}] [expr {$lgl_d1 + $ct}]
+pair poly $tg_x1 [expr {$rst_d1 - 0.13}] $tg_x2 [expr {$sbar_d1 + 0.15}]
+rect poly $tg_x1 $sbar_d1 [expr {$sae_x1 + $ct + 0.05}] [expr {$sbar_d1 + 0.15}]
+rect poly $tg_x1 $sbar_d1 $tg_x2 [expr {$tail_d2 + 0.13}]
+gate_contact $sae_x1 $saect_d1
+cut mcon $sae_x1 $saect_d1
+rect m1 0 [expr {$saect_d1 - 0.03}] $pitch [expr {$saect_d1 + $ct + 0.03}]
 
-rect ndiff $n1_x1 $n1_d1 [expr {$pitch - $wrow_x1}] $n1_d2
-rect ndiff $wrow_x1 $n2_d1 $n2_x2 $n2_d2
-contact ndc 0.98 $n1_top
-contact ndc $wct_x2 $n1_bot x
-contact ndc 0.69 $n2_top
-contact ndc $wct_x1 $n2_bot x
-
-# out_bl: stub up to its gate contact's li, then down the middle track
-rect li 0.98 $lgl_d1 [expr {0.98 + $ct}] [expr {$n1_top + $ct}]
-set obl_d [expr {$lgl_d1 + $ct + 0.035}]
-mcon_to 0.98 $obl_d $mid_x
-
-# out_blb: left column down to LN_BLB, then on down to the SR latch
-rect li $wct_x1 $pl_ct [expr {$wct_x1 + $ct}] [expr {$n2_top + $ct}]
-rect li $wct_x1 $n2_top [expr {0.69 + $ct}] [expr {$n2_top + $ct}]
-rect li 0.69 $n2_top [expr {0.69 + $ct}] [expr {$gblb_d1 + $ct}]
-
-# fall nodes
-mcon_to $wct_x2 $n1_bot $blb_x
-mcon_to $wct_x1 $n2_bot $bl_x
-track $bl_x $jog_d1 [expr {$n2_bot + $h}]
-track $blb_x [expr {$pr1_ct + $h}] [expr {$n1_bot + $h}]
-track $mid_x [expr {$obl_d + $h}] [expr {$pgbl_d1 + $h}]
+rect ndiff $trow_x1 $tail_d1 $tail_x2 $tail_d2
+contact ndc $tct_x1 $tail_ct
+contact ndc $mct_x1 $tail_ct
+mcon_to $tct_x1 $tail_ct $vss_x
+stack $mct_x1 $tail_ct
 
 # ----------------------------------------------------------------------------
 # SR latch
 # ----------------------------------------------------------------------------
 # Legs hang from both bars: SET_N_IN and CLR_N_IN above the NMOS bar,
 # SET_P_IN and CLR_P_IN below the PMOS bar.  The bars share the feedback
-# gates (q_b left, q right), cross-coupled in the gap as in the latch above.
+# gates (q_b left, q right), cross-coupled in the gap.
 
-set sleg_ct [expr {$sleg_d1 + 0.06}]
-set nbar_ct [row_ct $nbar_d1 $nbar_d2]
-set pbar_ct [row_ct $pbar_d1 $pbar_d2]
+set nbar_d2  [expr {$nbar_d1 + 0.42}]
+set pbar_d2  [expr {$pbar_d1 + 0.42}]
+set sleg_ct  [expr {$sleg_d1 + 0.06}]
+set nbar_ct  [row_ct $nbar_d1 $nbar_d2]
+set pbar_ct  [row_ct $pbar_d1 $pbar_d2]
 
 pair ndiff $leg_x1 $sleg_d1 $leg_x2 $nbar_d1
 rect ndiff $leg_x1 $nbar_d1 [expr {$pitch - $leg_x1}] $nbar_d2
@@ -409,13 +435,18 @@ foreach x [list $wct_x1 $wct_x2] {
 line $plct_d1
 rect m1 1.47 [expr {$pbar_ct + $ct}] 1.70 [expr {$plct_d1 + $ct}]
 
-# out_blb to its leg contacts on the spare bl track, out_bl on the middle one
+# out_blb to its leg contacts on the bl track; out_bl moves from the blb
+# track to the middle one below the tail
 set oblb1 [expr {$gblb_d1 + $h}]
 set oblb2 [expr {$pgblb_d1 + $h}]
 mcon_to 0.745 $gblb_d1 $bl_x
 mcon_to 0.79 $pgblb_d1 $bl_x
-track $bl_x $oblb1 $oblb2
+track $bl_x [expr {$rst_ct + $h}] $oblb2
 foreach d [list $gbl_d1 $pgbl_d1] { mcon_to $mct_x1 $d $mid_x }
+set jog_d1 [expr {$tail_ct + $h + $via / 2 + 0.03 + 0.14}]
+track $blb_x [expr {$rst_ct + $h}] [expr {$jog_d1 + $m2_w}]
+rect m2 [expr {$mid_x - $m2_w / 2}] $jog_d1 [expr {$blb_x + $m2_w / 2}] [expr {$jog_d1 + $m2_w}]
+track $mid_x $jog_d1 [expr {$pgbl_d1 + $h}]
 
 # q_b from its column onto the blb track, down to the output inverter
 set qb_d [expr {$sgr_d1 + 0.005}]
@@ -424,8 +455,12 @@ mcon_to $wct_x2 $qb_d $blb_x
 # ----------------------------------------------------------------------------
 # Output inverter
 # ----------------------------------------------------------------------------
+# OUT_P and OUT_N share the q_b gate; vdd comes down from the n-tap on li
+# and dout leaves on the middle track.
 
 set ntap2_ct [row_ct $ntap2_d1 [expr {$ntap2_d1 + 0.27}]]
+set op_d2    [expr {$op_d1 + 0.42}]
+set on_d2    [expr {$on_d1 + 0.42}]
 set op_ct    [row_ct $op_d1 $op_d2]
 set on_ct    [row_ct $on_d1 $on_d2]
 set ptap2_ct [row_ct $ptap2_d1 [expr {$ptap2_d1 + 0.27}]]
@@ -435,30 +470,29 @@ foreach x [list $wct_x1 $wct_x2] {
     contact nsc $x $ntap2_ct
     rect li $x $plct_d1 [expr {$x + $ct}] $ntap2_ct
 }
-rect pdiff $trow_x1 $op_d1 [expr {$pitch - $trow_x1}] $op_d2
-rect ndiff $trow_x1 $on_d1 [expr {$pitch - $trow_x1}] $on_d2
+rect pdiff $trow_x1 $op_d1 $tail_x2 $op_d2
+rect ndiff $trow_x1 $on_d1 $tail_x2 $on_d2
 rect psd 0 $ptap2_d1 $pitch [expr {$ptap2_d1 + 0.27}]
 
-pair poly $tg_x1 [expr {$op_d1 - 0.13}] $tg_x2 [expr {$on_d2 + 0.13}]
-rect poly $tg_x1 [expr {$qbct_d1 - 0.08}] $tg_x4 [expr {$qbct_d1 + $ct + 0.08}]
-gate_contact $mct_x1 $qbct_d1
-mcon_to $mct_x1 $qbct_d1 $blb_x
+rect poly $tg_x1 [expr {$op_d1 - 0.13}] $tg_x2 [expr {$on_d2 + 0.13}]
+rect poly [expr {$tct_x1 - 0.05}] [expr {$qbct_d1 - 0.08}] $tg_x2 [expr {$qbct_d1 + $ct + 0.08}]
+gate_contact $tct_x1 $qbct_d1
+mcon_to $tct_x1 $qbct_d1 $blb_x
 track $blb_x [expr {$qb_d + $h}] [expr {$qbct_d1 + $h}]
 
-foreach x [list $tct_x1 $mct_x1 $tct_x2] { contact pdc $x $op_ct }
-contact ndc $mct_x1 $on_ct x
-foreach x [list $tct_x1 $tct_x2] { contact ndc $x $on_ct }
-cut mcon $mct_x1 $op_ct
-line $op_ct
-rect m1 1.47 [expr {$plct_d1 + $ct}] 1.70 $op_ct
-cut mcon $mct_x1 $on_ct
-line $on_ct
+# vdd from the n-tap, vss to its track
+contact pdc $tct_x1 $op_ct
+rect li $wct_x1 $ntap2_ct [expr {$wct_x1 + $ct}] [expr {$op_ct + $ct}]
+rect li $wct_x1 $op_ct [expr {$tct_x1 + $ct}] [expr {$op_ct + $ct}]
+contact ndc $tct_x1 $on_ct
+mcon_to $tct_x1 $on_ct $vss_x
 
-# dout: both ends of both rows, joined below OUT_N, down the middle track
-pair li $tct_x1 $op_ct [expr {$tct_x1 + $ct}] [expr {$dout_d1 + $ct}]
-rect li $tct_x1 $dout_d1 [expr {$tct_x2 + $ct}] [expr {$dout_d1 + $ct}]
-mcon_to $mct_x1 $dout_d1 $mid_x
-track $mid_x [expr {$dout_d1 + $h}] $height
+# dout: both drains, down the middle track
+contact pdc $mct_x1 $op_ct
+contact ndc $mct_x1 $on_ct
+rect li $mct_x1 $op_ct [expr {$mct_x1 + $ct}] [expr {$on_ct + $ct}]
+stack $mct_x1 $on_ct
+track $mid_x [expr {$on_ct + $h}] $height
 
 foreach x [list $wct_x1 $wct_x2] { contact psc $x $ptap2_ct x ; cut mcon $x $ptap2_ct }
 line $ptap2_ct
@@ -466,22 +500,24 @@ line $ptap2_ct
 # ----------------------------------------------------------------------------
 # Supply link
 # ----------------------------------------------------------------------------
-# The two wells' vdd rails meet on met3, because every met2 track between
-# them is taken.
+# The two wells' vdd rails meet on met3 over the bl track, above its first
+# via and below its last.  The lower via sits at the rail's bottom edge to
+# keep met2.2 from the out_bl via on the middle track.
 
-set vdd1 [expr {$ntap1_ct + $h}]
-set vdd2 [expr {$op_ct + $h}]
-foreach d [list $vdd1 $vdd2] { via1 $mid_x $d ; via2 $mid_x $d }
-rect m3 [expr {$mid_x - 0.15}] $vdd1 [expr {$mid_x + 0.15}] $vdd2
+set vdd1 [expr {$ntap_ct + $h}]
+set vdd2 [expr {$plct_d1 + $ct + 0.03}]
+foreach d [list $vdd1 $vdd2] { via1 $bl_x $d ; via2 $bl_x $d }
+rect m3 [expr {$bl_x - 0.15}] $vdd1 [expr {$bl_x + 0.15}] $vdd2
 
 # ----------------------------------------------------------------------------
 # Metal 2 through the block
 # ----------------------------------------------------------------------------
 
 track $vss_x 0 $height
-track $bl_x 0 [expr {$g4 + $in_l / 2}]
+track $bl_x 0 [expr {$g4 + $in_l / 2 + $via_shift}]
 track $blb_x 0 [expr {$g3 + $in_l / 2}]
-foreach d [list $ptap_ct $vss2_ct $nbar_ct $on_ct $ptap2_ct] { via1 $vss_x [expr {$d + $h}] }
+track $mid_x [expr {$r2_d + $h}] [expr {$tail_ct + $h}]
+foreach d [list $nbar_ct $ptap2_ct] { via1 $vss_x [expr {$d + $h}] }
 
 # ----------------------------------------------------------------------------
 # Labels, check and output
@@ -495,8 +531,8 @@ pin bl   m2 $bl_x 0.1
 pin blb  m2 $blb_x 0.1
 pin dout m2 $mid_x [expr {$height - 0.1}]
 pin sae  m1 0.1 [expr {$saect_d1 + $h}]
-pin vss  m1 0.7 [expr {$vss2_ct + $h}]
-pin vdd  m1 0.7 [expr {$ntap1_ct + $h}]
+pin vss  m1 0.7 [expr {$nbar_ct + $h}]
+pin vdd  m1 0.7 [expr {$ntap_ct + $h}]
 
 select top cell
 drc style drc(full)
