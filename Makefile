@@ -144,7 +144,7 @@ PYTHON ?= $(PYTHON_EXE)
 
 # The curves come from `signoff sim` runs, which take about 15 CPU-minutes.
 plots: build
-	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column.gds column doc/plots/column.png
-	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column_ref.gds column_ref doc/plots/column_ref.png
+	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column.gds column doc/plots/column
+	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column_ref.gds column_ref doc/plots/column_ref
 	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
 	tclsh doc/plots/plots.tcl
