@@ -33,12 +33,12 @@ C {lab_pin.sym} -20 60 0 0 {name=l2 lab=pre}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vss}
 T {minimum, light pre input load} 80 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M_PRE_P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M_PRE_P L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=vdd_pc}
 C {lab_pin.sym} 500 60 0 0 {name=l6 lab=pre}
 C {lab_pin.sym} 540 90 0 1 {name=l7 lab=pre_b}
 C {lab_pin.sym} 540 60 0 1 {name=l8 lab=vdd_pc}
-T {minimum, light pre input load} 600 40 0 0 0.25 0.25 {}
+T {two fingers on one drain, light pre input load} 600 40 0 0 0.25 0.25 {}
 T {read flag, cleared by cs and set again by pre} 0 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M_READ_CLEAR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=read}
@@ -335,24 +335,24 @@ C {lab_pin.sym} -20 3340 0 0 {name=l198 lab=pc_on}
 C {lab_pin.sym} 20 3370 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 20 3340 0 1 {name=l200 lab=vss}
 T {fanout 6 on 16 column heads} 80 3320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 3340 0 0 {name=M_PC_P L=0.15 W=1.00 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 3340 0 0 {name=M_PC_P L=0.15 W=1.00 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 3310 0 1 {name=l201 lab=vdd_pc}
 C {lab_pin.sym} 500 3340 0 0 {name=l202 lab=pc_on}
 C {lab_pin.sym} 540 3370 0 1 {name=l203 lab=pc}
 C {lab_pin.sym} 540 3340 0 1 {name=l204 lab=vdd_pc}
-T {fanout 6 on 16 column heads} 600 3320 0 0 0.25 0.25 {}
+T {fanout 6 on 16 column heads, two fingers on one drain} 600 3320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 3340 0 0 {name=M_PC_B_N L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 3310 0 1 {name=l205 lab=pc_b}
 C {lab_pin.sym} 1020 3340 0 0 {name=l206 lab=pc}
 C {lab_pin.sym} 1060 3370 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1060 3340 0 1 {name=l208 lab=vss}
 T {fanout 6 on 16 column feet} 1120 3320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 3340 0 0 {name=M_PC_B_P L=0.15 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3340 0 0 {name=M_PC_B_P L=0.15 W=1.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3310 0 1 {name=l209 lab=vdd_pc}
 C {lab_pin.sym} 1540 3340 0 0 {name=l210 lab=pc}
 C {lab_pin.sym} 1580 3370 0 1 {name=l211 lab=pc_b}
 C {lab_pin.sym} 1580 3340 0 1 {name=l212 lab=vdd_pc}
-T {fanout 6 on 16 column feet} 1640 3320 0 0 0.25 0.25 {}
+T {fanout 6 on 16 column feet, two fingers on one drain} 1640 3320 0 0 0.25 0.25 {}
 T {equalizer gate, eq and pc high} 0 3460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=M_EQ_NA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l213 lab=eq_n}
