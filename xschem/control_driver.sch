@@ -477,13 +477,13 @@ C {lab_pin.sym} 500 4780 0 0 {name=l290 lab=sae}
 C {lab_pin.sym} 540 4810 0 1 {name=l291 lab=sae_n}
 C {lab_pin.sym} 540 4780 0 1 {name=l292 lab=vdd_sae}
 T {predriver} 600 4760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 4780 0 0 {name=M_SAE_O_N L=0.15 W=2.70 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4780 0 0 {name=M_SAE_O_N L=0.15 W=1.30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 4750 0 1 {name=l293 lab=sae_o}
 C {lab_pin.sym} 1020 4780 0 0 {name=l294 lab=sae_n}
 C {lab_pin.sym} 1060 4810 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 1060 4780 0 1 {name=l296 lab=vss}
 T {fanout 6 on 16 sense amplifiers} 1120 4760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 4780 0 0 {name=M_SAE_O_P L=0.15 W=5.30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 4780 0 0 {name=M_SAE_O_P L=0.15 W=2.60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 4750 0 1 {name=l297 lab=vdd_sae}
 C {lab_pin.sym} 1540 4780 0 0 {name=l298 lab=sae_n}
 C {lab_pin.sym} 1580 4810 0 1 {name=l299 lab=sae_o}
