@@ -458,10 +458,12 @@ print bitline_ff cell_current_ua high_level low_level high_droop_v low_floor_v f
 # The line driver runs two sense accesses (no equalization) into six idle
 # columns whose bitlines bench switches hold at set levels until 0.5 ns
 # before sense enable.  The first access decides the opposite data, so dout
-# must move in the second.  Pairs: the read pair that the bitline run left,
-# half its differential about the same common mode, and the read pair moved
-# up by a tenth of VDD.  Each pair is taken in both polarities, the worse
-# kept.
+# must move in the second.  Each access pulses wl_en, so the line driver's
+# dummy row rises and falls as in a read and the precharger latch fires after
+# its fall; a run in which pc does not fall before pre fails.  Pairs: the
+# read pair that the bitline run left, half its differential about the same
+# common mode, and the read pair moved up by a tenth of VDD.  Each pair is
+# taken in both polarities, the worse kept.
 
 proc sense_pairs {high low} {
     set common [expr {0.5 * ($high + $low)}]
@@ -504,7 +506,7 @@ Shold${n}b xcol$n.blb blb${n}_src hold 0 hold_switch
 .tran 50p 130n 0 500p
 
 .control
-save v(vdd) v(sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
+save v(vdd) v(sae) v(pc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 run
 let failed = 0
 meas tran supply find v(vdd) at=50n
@@ -514,6 +516,19 @@ meas tran enable when v(sae)=half rise=1 from=115n to=125n
 if enable = -1e30
   let failed = failed + 1
   let enable = 120n
+end
+
+* precharger latch, sense enable to pc below 10% of VDD, before pre
+let latched = -1e30
+let low = 0.1 * supply
+let latest = enable + 4.5n
+meas tran latched when v(pc)=low fall=1 from=\$&enable to=\$&latest
+if latched = -1e30
+  echo \"sense: the precharger latch did not fire after sense enable\"
+  let failed = failed + 1
+  let latch_ns = 1000
+else
+  let latch_ns = 1e9 * (latched - enable)
 end
 "
     set n 0
@@ -538,10 +553,10 @@ end
             incr n
         }
     }
-    append body "print read_ns small_ns cm_ns failed
+    append body "print read_ns small_ns cm_ns latch_ns failed
 .endc"
     set log [simulate sense [deck "model sense: sae to dout with the read pair" $body]]
-    return [list [figure $log read_ns] [figure $log small_ns] [figure $log cm_ns]]
+    return [list [figure $log read_ns] [figure $log small_ns] [figure $log cm_ns] [figure $log latch_ns]]
 }
 
 # ----------------------------------------------------------------------------
@@ -888,7 +903,7 @@ lassign [decoder_run] wordline_rise_ns wordline_fall_ns
 set bitline [bitline_run $wordline_rise_ns $wordline_fall_ns]
 set high [dict get $bitline high_level]
 set low  [dict get $bitline low_level]
-lassign [sense_run $high $low] sense_ns small_ns cm_ns
+lassign [sense_run $high $low] sense_ns small_ns cm_ns latch_ns
 lassign [energy_run] write_fj read_fj write_ns
 set vmin_v [minimum_supply vmin_passes]
 
@@ -920,7 +935,7 @@ parameter_file [list \
 set model [run_model]
 lassign [column_run] column_access_ns column_sae_ns
 
-foreach name {wordline_rise_ns wordline_fall_ns sense_ns small_ns cm_ns tau_ns write_ns} {
+foreach name {wordline_rise_ns wordline_fall_ns sense_ns small_ns cm_ns latch_ns tau_ns write_ns} {
     puts [format "block_%s = %.4g" $name [set $name]]
 }
 dict for {name value} $bitline {

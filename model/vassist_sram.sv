@@ -39,23 +39,23 @@ module vassist_sram_model (
     `include "vassist_sram_params.svh"
 `else
     localparam real CORNER_VDD_V      = 1.8;
-    localparam real WORDLINE_RISE_NS  = 0.7407;
-    localparam real WORDLINE_FALL_NS  = 0.4499;
+    localparam real WORDLINE_RISE_NS  = 0.7281;
+    localparam real WORDLINE_FALL_NS  = 0.4287;
     localparam real CELL_CURRENT_UA   = 81.51;
     localparam real BITLINE_FF        = 27.83;
     localparam real HIGH_DROOP_V      = -0.1066;
     localparam real LOW_FLOOR_V       = -0.01292;
-    localparam real SENSE_NS          = 0.7989;
+    localparam real SENSE_NS          = 0.7948;
     localparam real SENSE_DV_V        = 1.020;
     localparam real SENSE_CM_V        = 0.4969;
-    localparam real SENSE_TAU_NS      = 0.7864;
-    localparam real SENSE_CM_NS_PER_V = -0.5972;
+    localparam real SENSE_TAU_NS      = 0.7254;
+    localparam real SENSE_CM_NS_PER_V = -0.6044;
     localparam real SENSE_DV_MIN_V    = 0.5098;
     localparam real SENSE_CM_STEP_V   = 0.18;
-    localparam real WRITE_NS          = 0.1385;
-    localparam real WRITE_FJ          = 107.2;
-    localparam real READ_FJ           = 145.6;
-    localparam real VMIN_V            = 1.15;
+    localparam real WRITE_NS          = 0.1392;
+    localparam real WRITE_FJ          = 107.4;
+    localparam real READ_FJ           = 152.2;
+    localparam real VMIN_V            = 1.10;
 `endif
 
     localparam int  COLUMNS = 16;
