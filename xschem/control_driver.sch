@@ -273,7 +273,7 @@ C {lab_pin.sym} 1060 2650 0 1 {name=l157 lab=dummy_off}
 C {lab_pin.sym} 1020 2680 0 0 {name=l158 lab=dummy_wl}
 C {lab_pin.sym} 1060 2710 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1060 2680 0 1 {name=l160 lab=vss}
-T {as wide as the pull-up, so dummy_off rises with the dummy row near the end of its fall} 1120 2660 0 0 0.25 0.25 {}
+T {as wide as the pull-up, so that dummy_off rises only near the end of the dummy row's fall} 1120 2660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 2680 0 0 {name=M_DUMMY_OFF_P L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2650 0 1 {name=l161 lab=vdd_pc}
 C {lab_pin.sym} 1540 2680 0 0 {name=l162 lab=dummy_wl}
