@@ -39,23 +39,23 @@ module vassist_sram_model (
     `include "vassist_sram_params.svh"
 `else
     localparam real CORNER_VDD_V      = 1.8;
-    localparam real WORDLINE_RISE_NS  = 0.7281;
-    localparam real WORDLINE_FALL_NS  = 0.4287;
-    localparam real CELL_CURRENT_UA   = 81.51;
-    localparam real BITLINE_FF        = 27.83;
-    localparam real HIGH_DROOP_V      = -0.1066;
-    localparam real LOW_FLOOR_V       = -0.01292;
-    localparam real SENSE_NS          = 0.7948;
-    localparam real SENSE_DV_V        = 1.020;
-    localparam real SENSE_CM_V        = 0.4969;
-    localparam real SENSE_TAU_NS      = 0.7254;
-    localparam real SENSE_CM_NS_PER_V = -0.6044;
-    localparam real SENSE_DV_MIN_V    = 0.5098;
+    localparam real WORDLINE_RISE_NS  = 0.7282;
+    localparam real WORDLINE_FALL_NS  = 0.4334;
+    localparam real CELL_CURRENT_UA   = 80.93;
+    localparam real BITLINE_FF        = 27.0;
+    localparam real HIGH_DROOP_V      = -0.1084;
+    localparam real LOW_FLOOR_V       = -0.01324;
+    localparam real SENSE_NS          = 0.8695;
+    localparam real SENSE_DV_V        = 1.022;
+    localparam real SENSE_CM_V        = 0.4976;
+    localparam real SENSE_TAU_NS      = 0.6672;
+    localparam real SENSE_CM_NS_PER_V = -0.735;
+    localparam real SENSE_DV_MIN_V    = 0.5108;
     localparam real SENSE_CM_STEP_V   = 0.18;
-    localparam real WRITE_NS          = 0.1392;
-    localparam real WRITE_FJ          = 107.4;
-    localparam real READ_FJ           = 152.2;
-    localparam real VMIN_V            = 1.10;
+    localparam real WRITE_NS          = 0.1377;
+    localparam real WRITE_FJ          = 103.0;
+    localparam real READ_FJ           = 138.7;
+    localparam real VMIN_V            = 1.1;
 `endif
 
     localparam int  COLUMNS = 16;
