@@ -118,13 +118,13 @@ C {lab_pin.sym} 500 980 0 0 {name=l62 lab=sae}
 C {lab_pin.sym} 540 1010 0 1 {name=l63 lab=sae_n}
 C {lab_pin.sym} 540 980 0 1 {name=l64 lab=vdd_sae}
 T {predriver} 600 960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=M_SAE_O_N L=0.15 W=2.70 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=M_SAE_O_N L=0.15 W=1.30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 1 {name=l65 lab=sae_o}
 C {lab_pin.sym} 1020 980 0 0 {name=l66 lab=sae_n}
 C {lab_pin.sym} 1060 1010 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1060 980 0 1 {name=l68 lab=vss}
 T {fanout 6 on 16 sense amplifiers} 1120 960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 980 0 0 {name=M_SAE_O_P L=0.15 W=5.30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 980 0 0 {name=M_SAE_O_P L=0.15 W=2.60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 950 0 1 {name=l69 lab=vdd_sae}
 C {lab_pin.sym} 1540 980 0 0 {name=l70 lab=sae_n}
 C {lab_pin.sym} 1580 1010 0 1 {name=l71 lab=sae_o}
