@@ -13,10 +13,12 @@ column bench: reads after opposite data, after idle, and with an early sense ena
 
 .param vdd=1.8
 
-* No probe current is integrated here, so the trapezoidal rule serves, and
-* quiet phases stride up to 1 ns.
-.option method=trap
-.tran 100p {stop_time} 0 1n
+* No probe current is integrated here, so the trapezoidal rule serves.  Steps
+* are held to 0.2 ns and the truncation error to trtol=1, because the default
+* 1 ns stride moved the access time at ss by up to 0.4 ns (doc/failures.rst,
+* entry 13).
+.option method=trap trtol=1
+.tran 100p {stop_time} 0 0.2n
 
 .control
 save v(vdd) v(wl3) v(wl12) v(sae_o) v(sae_full) v(eq_b) v(cs_o) v(pc) v(dout) v(dout_ref)

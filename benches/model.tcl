@@ -268,7 +268,9 @@ proc access_start {n} {
 # ----------------------------------------------------------------------------
 # Block run: line driver and row decoder, wl_en to the wordline
 # ----------------------------------------------------------------------------
-# Words 3 and 12 are read in turn, and the worse of the two is kept.
+# Words 3 and 12 are read in turn, and the worse of the two is kept.  Steps
+# and truncation error are held here and in the column run as in the column
+# bench.
 
 proc decoder_run {} {
     set control {}
@@ -306,8 +308,8 @@ end
 [wordline_loads 1]
 [cells xcol0]
 
-.option method=trap
-.tran 100p 145n 0 1n
+.option method=trap trtol=1
+.tran 100p 145n 0 0.2n
 
 .control
 save v(vdd) v(wl_en) v(wl3) v(wl12)
@@ -630,8 +632,8 @@ proc column_deck {title accesses measures stop} {
 [wordline_loads 1]
 [cells xcol0]
 
-.option method=trap
-.tran 100p $stop 0 1n
+.option method=trap trtol=1
+.tran 100p $stop 0 0.2n
 
 .control
 save v(vdd) v(wl3) v(wl12) v(sae) v(dout0) v(xcol0.xcell3_q) v(xcol0.xcell3_qb)

@@ -178,3 +178,64 @@ vdd, and the testbench gave vdd its value at time 0, before the block
 waited.
 
 Fix: the flag is a continuous assignment.
+
+11. Dummy row ahead of the wordline at the fast corners
+-------------------------------------------------------
+
+Run: column bench, `signoff sim` at tt_1v80_25C and ff_1v95_85C, first cuts
+of the dummy row in control_driver that took the precharger latch's
+sense-enable term from a copy of the decoder's path with a scaled load.
+latch_after_wordline_ns was 0.088 ns at tt and at ff against the row's
+0.1 ns, while ss had 0.3 ns to spare.
+
+Cause: the scaled copy used minimum-width devices, whose drive rises from
+ss to ff by a factor of 6.0 where the decoder's wider wordline driver rises
+by 4.2, so the dummy row fell relatively earlier the faster the corner.
+
+Fix: the dummy row's pull-down is 0.84/0.30 um, which carries a third of
+the wordline driver's current at every corner to within 4%, into a third
+of a wordline's load, and the enable NMOS of its NOR3 is 0.42/0.8 um, which
+delays it most at the fast corners.  The same bench gives 0.13 ns at ff,
+0.16 ns at tt and 0.32 ns at ss with the re-sized amplifier.
+
+12. Read flag charged in every write
+------------------------------------
+
+Run: energy bench, `signoff sim` at tt_1v80_25C on commit 81b11ca, with the
+dummy-row trigger and the old amplifier.  write_ratio rose from 0.8270 to
+0.8277, against the rule that the trigger must not raise it.
+
+Cause: the read flag that keeps the dummy row low in writes is cleared by
+cs and set again by pre, so its node and gates are charged once a write,
+about 0.5 fJ a column more than the wl_off inverter it replaced.  Flags
+cleared by eq, a static NOR latch and a set path from the eq pin cost more
+or failed at slow NMOS and fast PMOS.
+
+Fix: the pull-ups of pre_b, pc and pc_b are drawn as two fingers on one
+drain (same widths), which takes more charge off the pc line in every
+access than the flag adds.  The same bench gave 0.8268 with the old
+amplifier.
+
+13. Access time read through a 1 ns stride
+------------------------------------------
+
+Run: column bench at ss_1v40_m40C, `signoff sim` on commits 49b120a and
+dbcd6db, which differ only in the reference column's sense-enable driver.
+The assisted column's access time moved from 6.58 to 6.87 ns and
+latch_after_wordline from 0.32 to 0.26 ns, although nothing of the assisted
+column had changed.
+
+Cause: the bench capped its steps at 1 ns so that quiet phases could stride,
+and the trapezoidal rule's default truncation tolerance let the integrator
+cross the wordline edge, the bitline development and the latch's decision
+in steps of several hundred picoseconds.  Any change elsewhere in the deck
+moved those steps, and with them the interpolated crossings.  Copies of the
+same flattened deck gave 6.87 ns at a 1 ns cap, 6.94 ns at 0.4 ns and 6.97
+ns at 0.1 ns; 0.05 ns with reltol 1e-4 gave 6.93 ns for the same read and
+6.97 ns for the read after idle.
+
+Fix: the column bench and the model bench's decoder and column runs cap
+their steps at 0.2 ns with trtol=1, which gives 6.95 and 6.99 ns on the same
+deck, within 0.02 ns of the finest run, for twice the CPU time of a column
+run (43 s against 21 s).  The mismatch bench keeps its 1 ns cap for its CPU
+budget, and its write time stays a known limit.

@@ -39,8 +39,8 @@ module vassist_sram_model (
     `include "vassist_sram_params.svh"
 `else
     localparam real CORNER_VDD_V      = 1.8;
-    localparam real WORDLINE_RISE_NS  = 0.7282;
-    localparam real WORDLINE_FALL_NS  = 0.4334;
+    localparam real WORDLINE_RISE_NS  = 0.6817;
+    localparam real WORDLINE_FALL_NS  = 0.4205;
     localparam real CELL_CURRENT_UA   = 80.93;
     localparam real BITLINE_FF        = 27.0;
     localparam real HIGH_DROOP_V      = -0.1084;
