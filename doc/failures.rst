@@ -239,3 +239,20 @@ their steps at 0.2 ns with trtol=1, which gives 6.95 and 6.99 ns on the same
 deck, within 0.02 ns of the finest run, for twice the CPU time of a column
 run (43 s against 21 s).  The mismatch bench keeps its 1 ns cap for its CPU
 budget, and its write time stays a known limit.
+
+14. Model bench timed out in the sign-off run
+---------------------------------------------
+
+Run: `.ci/run` on a clean clone of commit b098cf9, eight cores shared with
+other layout and simulation jobs.  The model bench at tt_1v80_25C was
+stopped by the sign-off tool's 5-minute time-out, so model_agreement and
+model_sae_to_dout had no value there and the run failed.
+
+Cause: the 0.2 ns step cap of entry 13 doubled the CPU time of the model
+bench's decoder and column runs and of its minimum-supply search, from
+about 1.3 to about 2.5 CPU-minutes a corner, which left no room for a
+loaded machine under a 5-minute time-out.
+
+Fix: the model bench's time-out is raised to 10 minutes in
+signoff/vassist_sram.toml.  Its CPU time counts to the run's budget as
+measured (section 8 of the README).
