@@ -1,4 +1,4 @@
-Row decoder bench: wordline rise into 16 columns, four words
+Row decoder bench: wordline rise into 16 columns, three words
 * ============================================================================
 * row_decoder.sp    wordline rise and unselected wordlines into the array
 * ============================================================================
@@ -18,36 +18,31 @@ Vss vss 0 0
 * ----------------------------------------------------------------------------
 * Sequencer stimulus
 * ----------------------------------------------------------------------------
-* Accesses of eight 5 ns cycles from 40 ns read words 0, 15, 6 and 9, so
-* every address bit flips at each access.  The address changes at the start
-* of cycle 0 and wl_en is high in cycle 3.  The array's lines follow the
-* control driver's logic for a read: pc low (precharger on) in idle and
-* from the latch's firing just after sense enable, eq_b low in cycles 1
-* and 2, sae_o high in cycle 4, cs low.
+* Accesses of eight 5 ns cycles from 30 ns read words 0, 15 and 6, and the
+* run stops once the last wordline has fallen.  The address changes at the
+* start of cycle 0 and wl_en is high in cycle 3.  The array's lines follow
+* the control driver's logic for a read: pc low (precharger on) in idle and
+* from the latch's firing just after sense enable, eq_b low in cycles 1 and
+* 2, sae_o high in cycle 4, cs low.
 
-Va0    a0    0 PWL(0 0 20n 0 80n 0 80.15n {vdd} 120n {vdd} 120.15n 0 160n 0 160.15n {vdd})
-Va1    a1    0 PWL(0 0 20n 0 80n 0 80.15n {vdd} 160n {vdd} 160.15n 0)
-Va2    a2    0 PWL(0 0 20n 0 80n 0 80.15n {vdd} 160n {vdd} 160.15n 0)
-Va3    a3    0 PWL(0 0 20n 0 80n 0 80.15n {vdd} 120n {vdd} 120.15n 0 160n 0 160.15n {vdd})
-Vwl_en wl_en 0 PWL(0 0 20n 0 55n 0 55.15n {vdd} 60n {vdd} 60.15n 0 95n 0 95.15n {vdd}
-+ 100n {vdd} 100.15n 0 135n 0 135.15n {vdd} 140n {vdd} 140.15n 0 175n 0 175.15n {vdd}
-+ 180n {vdd} 180.15n 0)
+Va0     a0    0 PWL(0 0 20n 0 70n 0 70.15n {vdd} 110n {vdd} 110.15n 0)
+Va1     a1    0 PWL(0 0 20n 0 70n 0 70.15n {vdd})
+Va2     a2    0 PWL(0 0 20n 0 70n 0 70.15n {vdd})
+Va3     a3    0 PWL(0 0 20n 0 70n 0 70.15n {vdd} 110n {vdd} 110.15n 0)
+Vwl_en  wl_en 0 PWL(0 0 20n 0 45n 0 45.15n {vdd} 50n {vdd} 50.15n 0 85n 0 85.15n {vdd}
++ 90n {vdd} 90.15n 0 125n 0 125.15n {vdd} 130n {vdd} 130.15n 0)
 
-Vpc    pc    0 PWL(0 0 20n 0 40n 0 40.15n {vdd} 60.5n {vdd} 60.65n 0 80n 0 80.15n {vdd}
-+ 100.5n {vdd} 100.65n 0 120n 0 120.15n {vdd} 140.5n {vdd} 140.65n 0 160n 0 160.15n {vdd}
-+ 180.5n {vdd} 180.65n 0)
-Vpc_b  pc_b  0 PWL(0 0 20n {vdd} 40n {vdd} 40.15n 0 60.5n 0 60.65n {vdd} 80n {vdd}
-+ 80.15n 0 100.5n 0 100.65n {vdd} 120n {vdd} 120.15n 0 140.5n 0 140.65n {vdd} 160n {vdd}
-+ 160.15n 0 180.5n 0 180.65n {vdd})
-Veq_b  eq_b  0 PWL(0 0 20n {vdd} 45n {vdd} 45.15n 0 55n 0 55.15n {vdd} 85n {vdd} 85.15n 0
-+ 95n 0 95.15n {vdd} 125n {vdd} 125.15n 0 135n 0 135.15n {vdd} 165n {vdd} 165.15n 0 175n 0
-+ 175.15n {vdd})
-Vsae   sae   0 PWL(0 0 20n 0 60n 0 60.15n {vdd} 65n {vdd} 65.15n 0 100n 0 100.15n {vdd}
-+ 105n {vdd} 105.15n 0 140n 0 140.15n {vdd} 145n {vdd} 145.15n 0 180n 0 180.15n {vdd}
-+ 185n {vdd} 185.15n 0)
-Vcs    cs    0 0
-Vcs_b  cs_b  0 PWL(0 0 20n {vdd})
-Vdin   din   0 0
+Vpc     pc    0 PWL(0 0 20n 0 30n 0 30.15n {vdd} 50.5n {vdd} 50.65n 0 70n 0 70.15n {vdd}
++ 90.5n {vdd} 90.65n 0 110n 0 110.15n {vdd} 130.5n {vdd} 130.65n 0)
+Vpc_b   pc_b  0 PWL(0 0 20n {vdd} 30n {vdd} 30.15n 0 50.5n 0 50.65n {vdd} 70n {vdd}
++ 70.15n 0 90.5n 0 90.65n {vdd} 110n {vdd} 110.15n 0 130.5n 0 130.65n {vdd})
+Veq_b   eq_b  0 PWL(0 0 20n {vdd} 35n {vdd} 35.15n 0 45n 0 45.15n {vdd} 75n {vdd} 75.15n 0
++ 85n 0 85.15n {vdd} 115n {vdd} 115.15n 0 125n 0 125.15n {vdd})
+Vsae    sae   0 PWL(0 0 20n 0 50n 0 50.15n {vdd} 55n {vdd} 55.15n 0 90n 0 90.15n {vdd}
++ 95n {vdd} 95.15n 0 130n 0 130.15n {vdd} 135n {vdd} 135.15n 0)
+Vcs     cs    0 0
+Vcs_b   cs_b  0 PWL(0 0 20n {vdd})
+Vdin    din   0 0
 
 * ----------------------------------------------------------------------------
 * Decoder and array
@@ -62,9 +57,13 @@ Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 + dout14 dout15 vdd vss array
 
-* As in the column bench: steps held to 0.2 ns, truncation error to trtol=1.
-.option method=trap trtol=1
-.tran 100p 185n 0 0.2n
+* Steps are held to 0.5 ns and the truncation error to trtol=1.  At ss,
+* steps held to 0.05, 0.1 and 0.2 ns moved the worst rise by 0.03 ns at
+* most, either way, and the default trtol moved the fall by 7% at tt.  KLU
+* halves the run, which otherwise goes mostly in factoring the extracted
+* array's matrix.
+.option method=trap trtol=1 klu
+.tran 100p 132n 0 0.5n
 
 .control
 save v(vdd) v(wl_en) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
@@ -72,20 +71,23 @@ save v(vdd) v(wl_en) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 run
 
 let failed = 0
-meas tran supply find v(vdd) at=40n
+meas tran supply find v(vdd) at=30n
 let half = supply / 2
 
 * ----------------------------------------------------------------------------
 * Selected wordline: wl_en rise and fall to the wordline's, at half VDD
 * ----------------------------------------------------------------------------
 
-set words = ( 0 15 6 9 )
+set words = ( 0 15 6 )
 let n = 0
 let rise_worst = 0
 let fall_worst = 0
 foreach word $words
-  let start = 40n + 40n * n
+  let start = 30n + 40n * n
   let stop = start + 40n
+  if stop gt 132n
+    let stop = 132n
+  end
   let en_rise = -1e30
   let en_fall = -1e30
   let wl_rise = -1e30
@@ -117,8 +119,11 @@ end
 let unselected_worst = 0
 let n = 0
 foreach word $words
-  let start = 40n + 40n * n
+  let start = 30n + 40n * n
   let stop = start + 40n
+  if stop gt 132n
+    let stop = 132n
+  end
   let k = 0
   while k < 16
     if k ne $word

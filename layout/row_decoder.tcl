@@ -1,32 +1,16 @@
 # ============================================================================
 # row_decoder.tcl    4:16 wordline decoder left of the cell array
 # ============================================================================
-# The block spans x -8.7 to 0 and y 0 to 52.37, the array's height, and its
-# right edge abuts the array's left edge.  Each 3.24 um row holds its NOR3,
-# predriver and wordline driver, and rows mirror in pairs like the array: the
-# n-tap and vdd rail lie on the pair boundaries (the array's n-tap rows) and
-# the p-tap and vss rail on the pair centres, where the two wordlines leave
-# 0.385 um either side.  A strip at the left edge holds the enable inverter
+# The decoder stands left of the cell array, x -8.7 to 0 and y 0 to 52.37,
+# and each 3.24 um row holds its NOR3, predriver and wordline driver.  Rows
+# mirror in pairs like the array: the n-tap and vdd rail lie on the pair
+# boundaries (the array's n-tap rows) and the p-tap and vss rail on the pair
+# centres, where the two wordlines leave on met1 0.385 um either side, in
+# line with the array's.  A strip at the left edge holds the enable inverter
 # (row 0), the a1:a0 predecoder (rows 1 to 6) and the a3:a2 predecoder (rows
 # 8 to 13).  The eight predecoded lines and wl_en_b run vertically on met2
 # over the rows and reach each gate on a met1 stub.  Only li, met1 and met2
-# are used.
-#
-# Pins, in um from the array's lower left corner (the assembly reads them):
-#
-#   pin      layer  x               y
-#   wl0-15   met1   0               wordline centre of the row, as the array
-#   a0       met1   -8.7            6.305
-#   a1       met1   -8.7            7.185
-#   a2       met1   -8.7            32.225
-#   a3       met1   -8.7            33.105
-#   wl_en    met2   -7.52           0
-#   vdd      met2   -3.25 to -2.00  0 to 52.37
-#   vss      met2   -1.80 to -0.45  0 to 52.37
-#
-# The met1 vdd rails (y = 0.265 + 6.48 k) and vss rails (y = 3.505 + 6.48 k)
-# also reach the left edge.  The n-well reaches x 0 over the array's n-tap
-# rows only, where it joins the array's well.
+# are used, and the n-well meets the array's only over its n-tap rows.
 
 cellname create row_decoder
 load row_decoder
@@ -465,6 +449,9 @@ foreach name {a0 a1 a2 a3} row {1 2 8 9} {
     pin $name m1 [expr {-$width + 0.1}] [y_of $lvl_a]
 }
 pin wl_en m2 $t2 0.1
+
+# The supply labels stand half a row off the rail vias, because Magic moves
+# a label that lands on a via onto via1, off the metal.
 pin vdd m2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2}] [expr {$top / 2 + 1.62}]
 pin vss m2 [expr {([lindex $vss_x 0] + [lindex $vss_x 1]) / 2}] [expr {$top / 2 + 1.62}]
 
