@@ -3,7 +3,7 @@
 # ============================================================================
 
 CONFIG   := signoff/vassist_sram.toml
-CONFIGS  := signoff/column.toml signoff/column_ref.toml $(CONFIG)
+CONFIGS  := signoff/column.toml signoff/column_ref.toml signoff/row_decoder.toml $(CONFIG)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
