@@ -121,7 +121,8 @@ MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sk
 LAYOUT := build/layout
 
 layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds \
-        $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds
+        $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds \
+        $(LAYOUT)/control_driver.gds
 
 $(LAYOUT)/cell_array.gds: $(LAYOUT)/bitcell.gds
 $(LAYOUT)/column.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_cs.gds \

@@ -33,12 +33,12 @@ C {lab_pin.sym} -20 60 0 0 {name=l2 lab=pre}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vss}
 T {minimum, light pre input load} 80 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M_PRE_P L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M_PRE_P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=vdd_pc}
 C {lab_pin.sym} 500 60 0 0 {name=l6 lab=pre}
 C {lab_pin.sym} 540 90 0 1 {name=l7 lab=pre_b}
 C {lab_pin.sym} 540 60 0 1 {name=l8 lab=vdd_pc}
-T {two fingers on one drain, light pre input load} 600 40 0 0 0.25 0.25 {}
+T {light pre input load, one finger as drawn} 600 40 0 0 0.25 0.25 {}
 T {read flag, cleared by cs and set again by pre} 0 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M_READ_CLEAR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=read}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 1020 580 0 0 {name=l26 lab=wl_en_o}
 C {lab_pin.sym} 1060 610 0 1 {name=l27 lab=dummy_en_b}
 C {lab_pin.sym} 1060 580 0 1 {name=l28 lab=vdd_pc}
 T {half the decoder's 1.68; minimum widths do not track the decoder across corners} 1120 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 580 0 0 {name=M_DUMMY_EN_LOAD L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 580 0 0 {name=M_DUMMY_EN_LOAD L=0.15 W=5.0 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 550 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1540 580 0 0 {name=l30 lab=dummy_en_b}
 C {lab_pin.sym} 1580 610 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1580 580 0 1 {name=l32 lab=vss}
-T {gate load, the decoder's fanout on half its pull-up} 1640 560 0 0 0.25 0.25 {}
+T {gate load, the decoder's fanout on half its pull-up; five fingers} 1640 560 0 0 0.25 0.25 {}
 T {dummy row select, a selected row's NOR3} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M_DUMMY_SEL_NL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l33 lab=dummy_sel}
@@ -106,14 +106,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M_DUMMY_SEL_PL L=0.15 W=0.84 nf=
 C {lab_pin.sym} 20 1010 0 1 {name=l49 lab=dummy_sel_mid}
 C {lab_pin.sym} -20 1040 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 20 1070 0 1 {name=l51 lab=dummy_sel_top}
-C {lab_pin.sym} 20 1040 0 1 {name=l52 lab=dummy_sel_mid}
-T {as the row, series stack of three} 80 1020 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 1040 0 1 {name=l52 lab=vdd_pc}
+T {as the row, series stack of three, body on vdd_pc as the row's} 80 1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1040 0 0 {name=M_DUMMY_SEL_PE L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 1 {name=l53 lab=dummy_sel_top}
 C {lab_pin.sym} 500 1040 0 0 {name=l54 lab=dummy_en_b}
 C {lab_pin.sym} 540 1070 0 1 {name=l55 lab=dummy_sel}
-C {lab_pin.sym} 540 1040 0 1 {name=l56 lab=dummy_sel_top}
-T {as the row, last input next to the output} 600 1020 0 0 0.25 0.25 {}
+C {lab_pin.sym} 540 1040 0 1 {name=l56 lab=vdd_pc}
+T {as the row, last input next to the output, body on vdd_pc as the row's} 600 1020 0 0 0.25 0.25 {}
 T {dummy row driver, a third of a wordline driver} 0 1160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M_DUMMY_ROW_B_N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l57 lab=dummy_row_b}
@@ -205,8 +205,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1560 2020 0 0 {name=M_ARMED_B_PB L=0.15 W=0.42 nf
 C {lab_pin.sym} 1580 1990 0 1 {name=l113 lab=armed_b_stack}
 C {lab_pin.sym} 1540 2020 0 0 {name=l114 lab=armed}
 C {lab_pin.sym} 1580 2050 0 1 {name=l115 lab=armed_b}
-C {lab_pin.sym} 1580 2020 0 1 {name=l116 lab=armed_b_stack}
-T {minimum, cross-coupled} 1640 2000 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1580 2020 0 1 {name=l116 lab=vdd_pc}
+T {minimum, cross-coupled; body on vdd_pc, so that it needs no well of its own} 1640 2000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2220 0 0 {name=M_ARMED_NA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 1 {name=l117 lab=armed}
 C {lab_pin.sym} -20 2220 0 0 {name=l118 lab=pre}
@@ -229,8 +229,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1560 2220 0 0 {name=M_ARMED_PB L=0.15 W=0.42 nf=1
 C {lab_pin.sym} 1580 2190 0 1 {name=l129 lab=armed_stack}
 C {lab_pin.sym} 1540 2220 0 0 {name=l130 lab=pre}
 C {lab_pin.sym} 1580 2250 0 1 {name=l131 lab=armed}
-C {lab_pin.sym} 1580 2220 0 1 {name=l132 lab=armed_stack}
-T {pre next to the output, so that its edges draw no charge in a write} 1640 2200 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1580 2220 0 1 {name=l132 lab=vdd_pc}
+T {pre next to the output, so that its edges draw no charge in a write; body on vdd_pc, no well of its own} 1640 2200 0 0 0.25 0.25 {}
 T {latch term: sense enable, armed, and the dummy row low} 0 2340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2480 0 0 {name=M_READY_NA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 1 {name=l133 lab=ready_b}
@@ -268,12 +268,12 @@ C {lab_pin.sym} 500 2680 0 0 {name=l154 lab=ready_b}
 C {lab_pin.sym} 540 2710 0 1 {name=l155 lab=ready}
 C {lab_pin.sym} 540 2680 0 1 {name=l156 lab=vdd_pc}
 T {minimum, only reads switch it} 600 2660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M_DUMMY_OFF_N L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M_DUMMY_OFF_N L=0.15 W=1.26 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2650 0 1 {name=l157 lab=dummy_off}
 C {lab_pin.sym} 1020 2680 0 0 {name=l158 lab=dummy_wl}
 C {lab_pin.sym} 1060 2710 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1060 2680 0 1 {name=l160 lab=vss}
-T {as wide as the pull-up, so that dummy_off rises only near the end of the dummy row's fall} 1120 2660 0 0 0.25 0.25 {}
+T {as wide as the pull-up, so that dummy_off rises only near the end of the dummy row's fall; two fingers} 1120 2660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 2680 0 0 {name=M_DUMMY_OFF_P L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2650 0 1 {name=l161 lab=vdd_pc}
 C {lab_pin.sym} 1540 2680 0 0 {name=l162 lab=dummy_wl}
@@ -323,36 +323,36 @@ C {lab_pin.sym} 1020 3140 0 0 {name=l190 lab=pre_b}
 C {lab_pin.sym} 1060 3170 0 1 {name=l191 lab=pc_on}
 C {lab_pin.sym} 1060 3140 0 1 {name=l192 lab=vdd_pc}
 T {minimum, the pc stage is light} 1120 3120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 3140 0 0 {name=M_PC_ON_PB L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3140 0 0 {name=M_PC_ON_PB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3110 0 1 {name=l193 lab=vdd_pc}
 C {lab_pin.sym} 1540 3140 0 0 {name=l194 lab=fire_b}
 C {lab_pin.sym} 1580 3170 0 1 {name=l195 lab=pc_on}
 C {lab_pin.sym} 1580 3140 0 1 {name=l196 lab=vdd_pc}
-T {two fingers: twice the pull-up for the latch, on the drain of a minimum device, which every access charges} 1640 3120 0 0 0.25 0.25 {}
+T {twice the pull-up for the latch; one finger as drawn, for about 0.2 fF more on pc_on} 1640 3120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3340 0 0 {name=M_PC_N L=0.15 W=0.50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3310 0 1 {name=l197 lab=pc}
 C {lab_pin.sym} -20 3340 0 0 {name=l198 lab=pc_on}
 C {lab_pin.sym} 20 3370 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 20 3340 0 1 {name=l200 lab=vss}
 T {fanout 6 on 16 column heads} 80 3320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 3340 0 0 {name=M_PC_P L=0.15 W=1.00 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 3340 0 0 {name=M_PC_P L=0.15 W=1.00 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 3310 0 1 {name=l201 lab=vdd_pc}
 C {lab_pin.sym} 500 3340 0 0 {name=l202 lab=pc_on}
 C {lab_pin.sym} 540 3370 0 1 {name=l203 lab=pc}
 C {lab_pin.sym} 540 3340 0 1 {name=l204 lab=vdd_pc}
-T {fanout 6 on 16 column heads, two fingers on one drain} 600 3320 0 0 0.25 0.25 {}
+T {fanout 6 on 16 column heads, one finger as drawn} 600 3320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 3340 0 0 {name=M_PC_B_N L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 3310 0 1 {name=l205 lab=pc_b}
 C {lab_pin.sym} 1020 3340 0 0 {name=l206 lab=pc}
 C {lab_pin.sym} 1060 3370 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1060 3340 0 1 {name=l208 lab=vss}
 T {fanout 6 on 16 column feet} 1120 3320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 3340 0 0 {name=M_PC_B_P L=0.15 W=1.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3340 0 0 {name=M_PC_B_P L=0.15 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3310 0 1 {name=l209 lab=vdd_pc}
 C {lab_pin.sym} 1540 3340 0 0 {name=l210 lab=pc}
 C {lab_pin.sym} 1580 3370 0 1 {name=l211 lab=pc_b}
 C {lab_pin.sym} 1580 3340 0 1 {name=l212 lab=vdd_pc}
-T {fanout 6 on 16 column feet, two fingers on one drain} 1640 3320 0 0 0.25 0.25 {}
+T {fanout 6 on 16 column feet, one finger as drawn} 1640 3320 0 0 0.25 0.25 {}
 T {equalizer gate, eq and pc high} 0 3460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=M_EQ_NA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l213 lab=eq_n}
@@ -396,12 +396,12 @@ C {lab_pin.sym} 1020 3800 0 0 {name=l238 lab=eq_on}
 C {lab_pin.sym} 1060 3830 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 1060 3800 0 1 {name=l240 lab=vss}
 T {fanout 6 on 16 equalizers} 1120 3780 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 3800 0 0 {name=M_EQ_B_P L=0.15 W=1.40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3800 0 0 {name=M_EQ_B_P L=0.15 W=1.40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3770 0 1 {name=l241 lab=vdd_eq}
 C {lab_pin.sym} 1540 3800 0 0 {name=l242 lab=eq_on}
 C {lab_pin.sym} 1580 3830 0 1 {name=l243 lab=eq_b}
 C {lab_pin.sym} 1580 3800 0 1 {name=l244 lab=vdd_eq}
-T {fanout 6 on 16 equalizers} 1640 3780 0 0 0.25 0.25 {}
+T {fanout 6 on 16 equalizers, two fingers} 1640 3780 0 0 0.25 0.25 {}
 T {write select gate, cs and eq_b high} 0 3920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4060 0 0 {name=M_CS_NA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4030 0 1 {name=l245 lab=cs_n}
@@ -446,12 +446,12 @@ C {lab_pin.sym} -20 4520 0 0 {name=l270 lab=cs_n}
 C {lab_pin.sym} 20 4550 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 20 4520 0 1 {name=l272 lab=vss}
 T {fanout 6 on 16 PS and enable pairs} 80 4500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 4520 0 0 {name=M_CS_O_P L=0.15 W=2.10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 4520 0 0 {name=M_CS_O_P L=0.15 W=2.10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 4490 0 1 {name=l273 lab=vdd_cs}
 C {lab_pin.sym} 500 4520 0 0 {name=l274 lab=cs_n}
 C {lab_pin.sym} 540 4550 0 1 {name=l275 lab=cs_o}
 C {lab_pin.sym} 540 4520 0 1 {name=l276 lab=vdd_cs}
-T {fanout 6 on 16 PS and enable pairs} 600 4500 0 0 0.25 0.25 {}
+T {fanout 6 on 16 PS and enable pairs, two fingers} 600 4500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 4520 0 0 {name=M_CS_B_N L=0.15 W=0.50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 4490 0 1 {name=l277 lab=cs_b}
 C {lab_pin.sym} 1020 4520 0 0 {name=l278 lab=cs_on}
@@ -477,18 +477,18 @@ C {lab_pin.sym} 500 4780 0 0 {name=l290 lab=sae}
 C {lab_pin.sym} 540 4810 0 1 {name=l291 lab=sae_n}
 C {lab_pin.sym} 540 4780 0 1 {name=l292 lab=vdd_sae}
 T {predriver} 600 4760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 4780 0 0 {name=M_SAE_O_N L=0.15 W=1.30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4780 0 0 {name=M_SAE_O_N L=0.15 W=1.30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 4750 0 1 {name=l293 lab=sae_o}
 C {lab_pin.sym} 1020 4780 0 0 {name=l294 lab=sae_n}
 C {lab_pin.sym} 1060 4810 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 1060 4780 0 1 {name=l296 lab=vss}
-T {fanout 6 on 16 sense amplifiers} 1120 4760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 4780 0 0 {name=M_SAE_O_P L=0.15 W=2.60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fanout 6 on 16 sense amplifiers, two fingers} 1120 4760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 4780 0 0 {name=M_SAE_O_P L=0.15 W=2.60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 4750 0 1 {name=l297 lab=vdd_sae}
 C {lab_pin.sym} 1540 4780 0 0 {name=l298 lab=sae_n}
 C {lab_pin.sym} 1580 4810 0 1 {name=l299 lab=sae_o}
 C {lab_pin.sym} 1580 4780 0 1 {name=l300 lab=vdd_sae}
-T {fanout 6 on 16 sense amplifiers} 1640 4760 0 0 0.25 0.25 {}
+T {fanout 6 on 16 sense amplifiers, two fingers} 1640 4760 0 0 0.25 0.25 {}
 T {wordline enable, wl_en and eq_b high} 0 4900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5040 0 0 {name=M_WL_NA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5010 0 1 {name=l301 lab=wl_en_n}
@@ -520,9 +520,9 @@ C {lab_pin.sym} -20 5240 0 0 {name=l318 lab=wl_en_n}
 C {lab_pin.sym} 20 5270 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 20 5240 0 1 {name=l320 lab=vss}
 T {minimum, wl_en_o fall on 10 fF} 80 5220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 5240 0 0 {name=M_WL_EN_O_P L=0.15 W=1.40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 5240 0 0 {name=M_WL_EN_O_P L=0.15 W=1.40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 5210 0 1 {name=l321 lab=vdd_wl}
 C {lab_pin.sym} 500 5240 0 0 {name=l322 lab=wl_en_n}
 C {lab_pin.sym} 540 5270 0 1 {name=l323 lab=wl_en_o}
 C {lab_pin.sym} 540 5240 0 1 {name=l324 lab=vdd_wl}
-T {wl_en_o rise on 10 fF within 300 ps} 600 5220 0 0 0.25 0.25 {}
+T {wl_en_o rise on 10 fF within 300 ps, two fingers} 600 5220 0 0 0.25 0.25 {}
