@@ -13,19 +13,19 @@ line driver bench: break before make on the lines of 16 columns
 * ----------------------------------------------------------------------------
 * Every driver supply and the array share one source, as in the macro.
 
-Vdd    vdd    0 PWL(0 0 4n {vdd})
+Vdd    vdd    0 PWL(0 0 3n {vdd})
 Vss    vss    0 0
 
 * ----------------------------------------------------------------------------
 * Phase inputs through 1 kOhm
 * ----------------------------------------------------------------------------
-* pre follows the ramp and holds the idle state.  At 8 ns pre falls and eq
-* rises, and at 12 ns eq falls and cs rises, each pair on one edge.  wl_en
+* pre follows the ramp and holds the idle state.  At 6 ns pre falls and eq
+* rises, and at 9 ns eq falls and cs rises, each pair on one edge.  wl_en
 * and sae stay low, so the wordlines and the dummy row stay off.
 
-Vpre   pre_src   0 PWL(0 0 4n {vdd} 8n {vdd} 8.1n 0)
-Veq    eq_src    0 PWL(0 0 8n 0 8.1n {vdd} 12n {vdd} 12.1n 0)
-Vcs    cs_src    0 PWL(0 0 12n 0 12.1n {vdd})
+Vpre   pre_src   0 PWL(0 0 3n {vdd} 6n {vdd} 6.1n 0)
+Veq    eq_src    0 PWL(0 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0)
+Vcs    cs_src    0 PWL(0 0 9n 0 9.1n {vdd})
 Vwl_en wl_en_src 0 0
 Vsae   sae_src   0 0
 Vdin   din_src   0 0
@@ -71,16 +71,16 @@ Cwl_en  wl_en_o vss 5f
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* No probe current is integrated, so the trapezoidal rule serves.  The step
-* is capped at 20 ps, a tenth of the fastest line edge.
+* No probe current is integrated, so the trapezoidal rule serves.  Steps
+* are capped at 20 ps, because at 50 ps the least gap at ff moved by 2.5 ps.
 
 .option method=trap
 
 .control
 save v(vdd) v(pc) v(pc_b) v(eq_b) v(cs_o) v(cs_b)
-tran 10p 15n 0 20p
+tran 10p 11.5n 0 20p
 let failed = 0
-meas tran supply find v(vdd) at=7.9n
+meas tran supply find v(vdd) at=5.9n
 let high = 0.8 * supply
 let low = 0.2 * supply
 
@@ -91,11 +91,11 @@ let low = 0.2 * supply
 let pc_off = -1e30
 let pc_b_off = -1e30
 let eq_on = -1e30
-meas tran pc_off when v(pc)=high rise=1 from=8n to=11.9n
-meas tran pc_b_off when v(pc_b)=low fall=1 from=8n to=11.9n
-meas tran eq_on when v(eq_b)=high fall=1 from=8n to=11.9n
+meas tran pc_off when v(pc)=high rise=1 from=6n to=8.9n
+meas tran pc_b_off when v(pc_b)=low fall=1 from=6n to=8.9n
+meas tran eq_on when v(eq_b)=high fall=1 from=6n to=8.9n
 if pc_off = -1e30 or pc_b_off = -1e30 or eq_on = -1e30
-  echo "control_driver: no pc, pc_b or eq_b edge after 8 ns"
+  echo "control_driver: no pc, pc_b or eq_b edge after 6 ns"
   let failed = failed + 1
 end
 let pc_gap_ns = 1e9 * (eq_on - pc_off)
@@ -108,11 +108,11 @@ let pc_b_gap_ns = 1e9 * (eq_on - pc_b_off)
 let eq_off = -1e30
 let cs_on = -1e30
 let cs_b_on = -1e30
-meas tran eq_off when v(eq_b)=high rise=1 from=12n to=15n
-meas tran cs_on when v(cs_o)=low rise=1 from=12n to=15n
-meas tran cs_b_on when v(cs_b)=high fall=1 from=12n to=15n
+meas tran eq_off when v(eq_b)=high rise=1 from=9n to=11.5n
+meas tran cs_on when v(cs_o)=low rise=1 from=9n to=11.5n
+meas tran cs_b_on when v(cs_b)=high fall=1 from=9n to=11.5n
 if eq_off = -1e30 or cs_on = -1e30 or cs_b_on = -1e30
-  echo "control_driver: no eq_b, cs_o or cs_b edge after 12 ns"
+  echo "control_driver: no eq_b, cs_o or cs_b edge after 9 ns"
   let failed = failed + 1
 end
 let cs_gap_ns = 1e9 * (cs_on - eq_off)

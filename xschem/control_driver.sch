@@ -341,12 +341,12 @@ C {lab_pin.sym} 500 3340 0 0 {name=l202 lab=pc_on}
 C {lab_pin.sym} 540 3370 0 1 {name=l203 lab=pc}
 C {lab_pin.sym} 540 3340 0 1 {name=l204 lab=vdd_pc}
 T {fanout 6 on 16 column heads, one finger as drawn} 600 3320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 3340 0 0 {name=M_PC_B_N L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3340 0 0 {name=M_PC_B_N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 3310 0 1 {name=l205 lab=pc_b}
 C {lab_pin.sym} 1020 3340 0 0 {name=l206 lab=pc}
 C {lab_pin.sym} 1060 3370 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1060 3340 0 1 {name=l208 lab=vss}
-T {fanout 6 on 16 column feet} 1120 3320 0 0 0.25 0.25 {}
+T {0.84, was 0.55: pc_b must fall past 20% before eq_b falls past 80%, and at 0.55 the drawn driver missed by 2.5 ps at ff} 1120 3320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 3340 0 0 {name=M_PC_B_P L=0.15 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3310 0 1 {name=l209 lab=vdd_pc}
 C {lab_pin.sym} 1540 3340 0 0 {name=l210 lab=pc}
