@@ -15,7 +15,7 @@ load control_driver
 # ----------------------------------------------------------------------------
 
 set step    0.345                   ;# contact to gate, both on li
-set x0      -11.79                  ;# column 0
+set x0      -11.69                  ;# column 0
 set ct      0.17                    ;# licon and mcon
 set half    0.085
 
