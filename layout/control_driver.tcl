@@ -43,7 +43,6 @@ proc rect {layer x1 y1 x2 y2} {
 
 # li stripe on a grid column, grown to cover y1..y2 (row-local)
 proc li {row c y1 y2} {
-    set key $row,$c
     set x [X $c]
     rect li [expr {$x - $::half}] [Y $row $y1] [expr {$x + $::half}] [Y $row $y2]
 }
