@@ -3,7 +3,8 @@
 # ============================================================================
 
 CONFIG   := signoff/vassist_sram.toml
-CONFIGS  := signoff/column.toml signoff/column_ref.toml signoff/row_decoder.toml $(CONFIG)
+CONFIGS  := signoff/column.toml signoff/column_ref.toml signoff/row_decoder.toml \
+            signoff/control_driver.toml $(CONFIG)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -121,7 +122,8 @@ MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sk
 LAYOUT := build/layout
 
 layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds \
-        $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds $(LAYOUT)/row_decoder.gds
+        $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds \
+        $(LAYOUT)/row_decoder.gds $(LAYOUT)/control_driver.gds
 
 $(LAYOUT)/cell_array.gds: $(LAYOUT)/bitcell.gds
 $(LAYOUT)/column.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_cs.gds \
