@@ -101,11 +101,15 @@ $(MODEL)/verilator/Vvassist_sram_tb: $(MODEL_SOURCE)
 STIMULUS := build/stimulus
 
 stimulus: $(STIMULUS)/column.spice $(STIMULUS)/flips.spice $(STIMULUS)/mismatch.spice \
-          $(STIMULUS)/cells.spice $(STIMULUS)/macro_cells.spice
+          $(STIMULUS)/cells.spice $(STIMULUS)/macro_cells.spice $(STIMULUS)/macro_cells_flat.spice
 
 $(STIMULUS)/macro_cells.spice: benches/macro_cells.tcl
 	@mkdir -p $(STIMULUS)
 	tclsh benches/macro_cells.tcl _ >$@
+
+$(STIMULUS)/macro_cells_flat.spice: benches/macro_cells.tcl
+	@mkdir -p $(STIMULUS)
+	tclsh benches/macro_cells.tcl flat >$@
 
 $(STIMULUS)/%.spice: benches/stimulus.tcl
 	@mkdir -p $(STIMULUS)
@@ -128,6 +132,13 @@ $(LAYOUT)/column.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_cs.gds \
         $(LAYOUT)/write_driver_cs.gds $(LAYOUT)/sense_amp.gds
 $(LAYOUT)/column_ref.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_ref.gds \
         $(LAYOUT)/write_driver_ref.gds $(LAYOUT)/sense_amp.gds
+
+# The assembled macro writes its LEF before its GDS.
+layout: $(LAYOUT)/macro.gds $(LAYOUT)/macro.lef
+
+$(LAYOUT)/macro.gds: $(LAYOUT)/column.gds $(LAYOUT)/row_decoder.gds $(LAYOUT)/control_driver.gds
+$(LAYOUT)/macro.lef: $(LAYOUT)/macro.gds
+	@test -s $@
 
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)

@@ -2,17 +2,21 @@
 # ============================================================================
 # macro_cells.tcl    starting states of the macro's 256 cells
 # ============================================================================
-# usage: tclsh benches/macro_cells.tcl [SEPARATOR] > FILE
+# usage: tclsh benches/macro_cells.tcl [SEPARATOR|flat] > FILE
 
 set words   16
 set columns 16
 
 # SEPARATOR joins a cell instance to its storage node: "." in the schematic
 # column, "_" in the extracted one, which is flat (xcell3.q becomes xcell3_q).
+# "flat" names the nodes of the extracted macro, flat below xmacro.
 set separator [expr {[llength $argv] > 0 ? [lindex $argv 0] : "."}]
 
 proc node {column word side} {
     global separator
+    if {$separator eq "flat"} {
+        return "xmacro.xarray_xcol${column}_xcell${word}_$side"
+    }
     return "xmacro.xarray.xcol$column.xcell$word$separator$side"
 }
 

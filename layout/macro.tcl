@@ -1,0 +1,241 @@
+# ============================================================================
+# macro.tcl    16-word macro: columns, row decoder and line drivers
+# ============================================================================
+# The origin is the lower left corner of column 0's cell array.  The decoder
+# (x -8.7 to 0, y 0 to 52.37) and the line drivers (below it, y -27.02 to 0)
+# have that origin too and abut the columns' left edge, where the wordlines
+# and the periphery's control lines meet them on met1.  pc, pc_b and eq_b
+# leave the drivers' top edge on met2 and climb over the decoder on met3 to
+# the precharger's lines above the array.  Supplies: met3 straps across the
+# array on its n-tap rows (vdd) and vss rows, met4 spines right of the array
+# that also take the periphery's vdd lines, and the decoder's met2 rails.
+
+# ----------------------------------------------------------------------------
+# Dimensions (um)
+# ----------------------------------------------------------------------------
+
+set columns     16
+set pitch       1.84
+set rows        16
+set height      3.24
+set margin      0.265
+set wl_y        0.385
+set array_h     52.37
+set bottom      -27.02
+set top         58.52
+set dec_left    -8.7
+set split       8
+set gap         1.7
+
+# column tracks and line centres
+set vss_x       0.185
+set vdd_x       1.655
+set din_x       1.655
+set dout_x      0.92
+set pc_b_y      53.415
+set pc_y        56.295
+set eq_b_y      58.205
+set vdd_lines   {57.06 -1.585 -7.10 -17.13}
+
+# supply straps and spines
+set strap_w     0.4
+set vdd_strap   [expr {$margin}]          ;# n-tap rows, every 6.48
+set vss_strap   2.435                     ;# vss rows, every 6.48
+set dec_vdd     {-2.95 -2.3}              ;# via columns on the decoder's rails
+set dec_vss     {-1.5 -0.75}
+set vdd_spine   {31.7 32.7}
+set vss_spine   {33.1 34.1}
+
+# Magic's via sizes, enclosures included
+set v1          0.26
+set v2          0.28
+set v3          0.32
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+proc snap {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via2 onto a met2 track or rail, the track widened to hold it
+proc via2 {x y} {
+    square v2 $x $y $::v2
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.225}] [expr {$x + 0.14}] [expr {$y + 0.225}]
+}
+
+# met1 up to met4
+proc stack {x y} {
+    square v1 $x $y $::v1
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    square v2 $x $y $::v2
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    square v3 $x $y $::v3
+}
+
+# a pin label on a speck of the metal it names
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+# The blocks' own labels are erased: sixteen columns each naming bl, din and
+# dout, and the decoder's wl_en (the drivers' wl_en_o here), would join
+# separate nets by name in the flattened extraction.
+
+foreach block {column row_decoder control_driver} {
+    gds read build/layout/$block.gds
+}
+
+# a block's pin position, read before its labels go
+units microns
+proc where {cell name} {
+    load $cell
+    box 0 0 0 0
+    findlabel $name
+    lrange [box values] 0 1
+}
+foreach name {a0 a1 a2 a3 wl_en} {
+    set decoder($name) [where row_decoder $name]
+}
+foreach cell {bitcell cell_array precharge_cs write_driver_cs sense_amp column
+              row_decoder control_driver} {
+    load $cell
+    select top cell
+    erase labels
+}
+
+proc column_x {column} {
+    expr {$column * $::pitch + ($column >= $::split ? $::gap : 0)}
+}
+
+load macro
+box 0 0 0 0
+for {set column 0} {$column < $columns} {incr column} {
+    getcell column child 0 0 parent [snap [column_x $column]]um 0
+}
+getcell row_decoder child 0 0 parent 0 0
+getcell control_driver child 0 0 parent 0 0
+set right [expr {[column_x [expr {$columns - 1}]] + $pitch}]
+
+# ----------------------------------------------------------------------------
+# Gap between the two halves of the array
+# ----------------------------------------------------------------------------
+# The periphery's NMOS rows lie between n-wells that would join across all
+# sixteen columns, leaving latch-up reach (LU.2) to the p-taps round the
+# wells' ends, which fails in the middle columns.  A gap after column 7
+# ends the wells there, and met1 bridges it: every line that crosses the
+# column's edge (array rows from each pair's n-tap row, then the periphery's
+# lines below and above the array).
+
+set bridge_x1 [expr {[column_x [expr {$split - 1}]] + $pitch}]
+set bridge_x2 [column_x $split]
+set bridges {}
+for {set pair 0} {$pair <= $rows / 2} {incr pair} {
+    set base [expr {$margin + $pair * 2 * $height}]
+    lappend bridges [expr {$base - 0.13}] [expr {$base + 0.13}]
+    if {$pair == $rows / 2} { break }
+    foreach {centre half} {2.17 0.13  2.855 0.115  3.625 0.115  4.31 0.13} {
+        lappend bridges [expr {$base + $centre - $half}] [expr {$base + $centre + $half}]
+    }
+}
+lappend bridges -26.845 -26.565  -24.05 -23.77  -22.375 -22.095  -20.93 -20.65 \
+                -18.39 -18.16  -17.27 -16.99  -8.24 -7.9  -7.24 -6.96 \
+                -6.625 -6.345  -4.165 -3.885  -1.725 -1.445  -0.9 -0.67 \
+                -0.38 -0.15  52.515 52.785  53.3 53.53  56.18 56.41 \
+                56.925 57.195  58.09 58.32
+foreach {y1 y2} $bridges {
+    rect m1 $bridge_x1 $y1 $bridge_x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Supply straps over the array
+# ----------------------------------------------------------------------------
+
+for {set pair 0} {$pair <= $rows / 2} {incr pair} {
+    set y [expr {$vdd_strap + $pair * 2 * $height}]
+    rect m3 [expr {[lindex $dec_vdd 0] - 0.2}] [expr {$y - $strap_w / 2}] [lindex $vdd_spine 1] [expr {$y + $strap_w / 2}]
+    foreach x $dec_vdd { via2 $x $y }
+    for {set column 0} {$column < $columns} {incr column} {
+        via2 [expr {[column_x $column] + $vdd_x}] $y
+    }
+    square v3 [expr {([lindex $vdd_spine 0] + [lindex $vdd_spine 1]) / 2}] $y $v3
+}
+
+for {set pair 0} {$pair < $rows / 2} {incr pair} {
+    set y [expr {$vss_strap + $pair * 2 * $height}]
+    rect m3 [expr {[lindex $dec_vss 0] - 0.2}] [expr {$y - $strap_w / 2}] [lindex $vss_spine 1] [expr {$y + $strap_w / 2}]
+    foreach x $dec_vss { via2 $x $y }
+    for {set column 0} {$column < $columns} {incr column} {
+        via2 [expr {[column_x $column] + $vss_x}] $y
+    }
+    square v3 [expr {([lindex $vss_spine 0] + [lindex $vss_spine 1]) / 2}] $y $v3
+}
+
+# ----------------------------------------------------------------------------
+# Spines and the periphery's vdd lines
+# ----------------------------------------------------------------------------
+
+rect m4 [lindex $vdd_spine 0] $bottom [lindex $vdd_spine 1] $top
+rect m4 [lindex $vss_spine 0] $bottom [lindex $vss_spine 1] $top
+
+set stack_x [expr {([lindex $vdd_spine 0] + [lindex $vdd_spine 1]) / 2}]
+foreach y $vdd_lines {
+    rect m1 [expr {$right - 0.1}] [expr {$y - 0.135}] [expr {$stack_x + 0.2}] [expr {$y + 0.135}]
+    stack $stack_x $y
+}
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+set edge [expr {$bottom + 0.07}]
+for {set column 0} {$column < $columns} {incr column} {
+    pin din$column  m2 [expr {[column_x $column] + $din_x}] $edge
+    pin dout$column m2 [expr {[column_x $column] + $dout_x}] $edge
+}
+
+foreach name {a0 a1 a2 a3} {
+    pin $name m1 [expr {$dec_left + 0.07}] [lindex $decoder($name) 1]
+}
+
+box [lindex $vdd_spine 0]um ${bottom}um [lindex $vdd_spine 1]um [expr {$bottom + 0.5}]um
+label vdd c m4
+port make
+box [lindex $vss_spine 0]um ${bottom}um [lindex $vss_spine 1]um [expr {$bottom + 0.5}]um
+label vss c m4
+port make
+
+# ----------------------------------------------------------------------------
+# Check and output
+# ----------------------------------------------------------------------------
+
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "macro: $errors Magic DRC errors"
+if {$errors != 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes]"
+        foreach b [lrange $boxes 0 3] { puts "    $b" }
+    }
+    exit 1
+}
+lef write build/layout/macro.lef
+gds write build/layout/macro.gds
+quit -noprompt
