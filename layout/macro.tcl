@@ -162,6 +162,23 @@ foreach {y1 y2} $bridges {
 }
 
 # ----------------------------------------------------------------------------
+# N+ implant where two sense amplifiers abut
+# ----------------------------------------------------------------------------
+# Each amplifier's n+ implant steps down from its left half to its right
+# edge, which ends 0.19 um from the next column's upper step.  Magic closes
+# that gap in the parent cell with necks that KLayout finds under 0.38 um
+# (nsdm.1, nsdm.2), so a 0.38 um band of implant (a mask hint, in um as the
+# units are set) joins the two steps.
+
+set hints {}
+for {set column 1} {$column < $columns} {incr column} {
+    if {$column == $split} { continue }
+    set x [column_x $column]
+    lappend hints [snap [expr {$x - 0.815}]] -14.825 [snap [expr {$x + 0.095}]] -14.445
+}
+property MASKHINTS_NSDM $hints
+
+# ----------------------------------------------------------------------------
 # Supply straps over the array
 # ----------------------------------------------------------------------------
 
