@@ -24,6 +24,7 @@ set array_h     52.37
 set bottom      -27.02
 set top         58.52
 set dec_left    -8.7
+set edge_left   -12.9
 set split       8
 set gap         1.7
 
@@ -37,11 +38,24 @@ set pc_y        56.295
 set eq_b_y      58.205
 set vdd_lines   {57.06 -1.585 -7.10 -17.13}
 
+# lines over the decoder: via depth in the drivers, met3 channel, column line
+set climb       {pc -0.6 -4.2 56.295  eq_b -1.3 -4.9 58.205  pc_b -2.0 -5.6 53.415}
+set line_w      0.4
+
+# drivers' supply rails (y) and their via stacks (x)
+set rail_right  {-1.26 -1.83 -11.11 -2.52 -16.635 -1.83}  ;# vdd_eq, vdd_pc, vdd_sae: y, end
+set right_x     -1.3
+set rail_left   {-1.26 -6.175}              ;# vdd_cs, vdd_wl
+set left_x      -12.65
+set vss_track   {-0.405 -5.75}              ;# drivers' vss met2 at their right edge
+set well_joins  {-8.7 -7.255 -5.975 -1.735} ;# x spans of the drivers' top wells
+
 # supply straps and spines
 set strap_w     0.4
 set vdd_strap   [expr {$margin}]          ;# n-tap rows, every 6.48
 set vss_strap   2.435                     ;# vss rows, every 6.48
 set dec_vdd     {-2.95 -2.3}              ;# via columns on the decoder's rails
+set vdd_end     -3.45
 set dec_vss     {-1.5 -0.75}
 set vdd_spine   {31.7 32.7}
 set vss_spine   {33.1 34.1}
@@ -73,13 +87,13 @@ proc via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.225}] [expr {$x + 0.14}] [expr {$y + 0.225}]
 }
 
-# met1 up to met4
-proc stack {x y} {
+# met1 up to met3, or to met4
+proc stack {x y {top m4}} {
     square v1 $x $y $::v1
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
     square v2 $x $y $::v2
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
-    square v3 $x $y $::v3
+    if {$top eq "m4"} { square v3 $x $y $::v3 }
 }
 
 # a pin label on a speck of the metal it names
@@ -111,6 +125,9 @@ proc where {cell name} {
 foreach name {a0 a1 a2 a3 wl_en} {
     set decoder($name) [where row_decoder $name]
 }
+foreach name {pc eq_b pc_b wl_en_o eq wl_en sae cs pre vdd_cs vdd_wl} {
+    set driver($name) [where control_driver $name]
+}
 foreach cell {bitcell cell_array precharge_cs write_driver_cs sense_amp column
               row_decoder control_driver} {
     load $cell
@@ -120,6 +137,16 @@ foreach cell {bitcell cell_array precharge_cs write_driver_cs sense_amp column
 
 proc column_x {column} {
     expr {$column * $::pitch + ($column >= $::split ? $::gap : 0)}
+}
+
+# The drivers' pc, eq_b and pc_b tracks end at their top edge under the
+# decoder's met2 vdd rail, so their last 0.3 um is cut away here and the
+# lines leave on met3 from vias below.
+load control_driver
+foreach name {pc eq_b pc_b} {
+    set x [lindex $driver($name) 0]
+    box [snap [expr {$x - 0.2}]]um -0.3um [snap [expr {$x + 0.2}]]um 0
+    erase m2
 }
 
 load macro
@@ -184,7 +211,7 @@ property MASKHINTS_NSDM $hints
 
 for {set pair 0} {$pair <= $rows / 2} {incr pair} {
     set y [expr {$vdd_strap + $pair * 2 * $height}]
-    rect m3 [expr {[lindex $dec_vdd 0] - 0.2}] [expr {$y - $strap_w / 2}] [lindex $vdd_spine 1] [expr {$y + $strap_w / 2}]
+    rect m3 $vdd_end [expr {$y - $strap_w / 2}] [lindex $vdd_spine 1] [expr {$y + $strap_w / 2}]
     foreach x $dec_vdd { via2 $x $y }
     for {set column 0} {$column < $columns} {incr column} {
         via2 [expr {[column_x $column] + $vdd_x}] $y
@@ -216,6 +243,73 @@ foreach y $vdd_lines {
 }
 
 # ----------------------------------------------------------------------------
+# Wells where the decoder meets the drivers
+# ----------------------------------------------------------------------------
+# The drivers' top wells end 0.935 um below the decoder's, under the 1.27 um
+# spacing, so they are joined to it (every well here is at vdd).
+
+foreach {x1 x2} $well_joins {
+    rect nwell $x1 -0.935 $x2 0
+}
+
+# ----------------------------------------------------------------------------
+# Precharger lines from the drivers over the decoder
+# ----------------------------------------------------------------------------
+
+foreach {name via_y channel line_y} $climb {
+    set x [lindex $driver($name) 0]
+    set h [expr {$line_w / 2}]
+    via2 $x $via_y
+    rect m3 [expr {$channel - $h}] [expr {$via_y - $h}] [expr {$x + $h}] [expr {$via_y + $h}]
+    rect m3 [expr {$channel - $h}] [expr {$via_y - $h}] [expr {$channel + $h}] [expr {$line_y + $h}]
+    square v2 $channel $line_y $v2
+    rect m2 [expr {$channel - 0.2}] [expr {$line_y - 0.25}] [expr {$channel + 0.2}] [expr {$line_y + 0.25}]
+    square v1 $channel $line_y $v1
+    rect m1 [expr {$channel - 0.2}] [expr {$line_y - 0.16}] [expr {$channel + 0.2}] [expr {$line_y + 0.16}]
+    rect m1 $channel [expr {$line_y - 0.115}] 0.1 [expr {$line_y + 0.115}]
+}
+
+# ----------------------------------------------------------------------------
+# wl_en from the drivers to the decoder
+# ----------------------------------------------------------------------------
+
+set x [lindex $driver(wl_en_o) 0]
+rect m2 [expr {$x - 0.07}] -0.3 [expr {$x + 0.07}] 0.3
+
+# ----------------------------------------------------------------------------
+# Drivers' supplies
+# ----------------------------------------------------------------------------
+# vdd_eq, vdd_pc and vdd_sae come out at the right on met3 to the lowest vdd
+# strap.  vdd_cs and vdd_wl come out at the left, and met4 crosses the
+# precharger lines' channels to the same strap.  vss leaves its track at the
+# drivers' right edge on met4, over the vdd strap, to the lowest vss strap.
+
+set lowest 0
+foreach {y end} $rail_right {
+    rect m1 [expr {$end - 0.1}] [expr {$y - 0.2}] [expr {$right_x + 0.25}] [expr {$y + 0.2}]
+    stack $right_x $y m3
+    set lowest [expr {min($lowest, $y)}]
+}
+rect m3 [expr {$right_x - 0.2}] $lowest [expr {$right_x + 0.2}] [expr {$vdd_strap + $strap_w / 2}]
+
+foreach y $rail_left {
+    rect m1 [expr {$left_x - 0.25}] [expr {$y - 0.2}] -12.0 [expr {$y + 0.2}]
+    stack $left_x $y m3
+}
+rect m3 [expr {$left_x - 0.2}] [lindex $rail_left end] [expr {$left_x + 0.2}] [expr {$vdd_strap + $strap_w / 2}]
+set bridge_end [expr {$vdd_end + 0.25}]
+rect m4 [expr {$left_x - 0.2}] [expr {$vdd_strap - 0.2}] [expr {$bridge_end + 0.2}] [expr {$vdd_strap + 0.2}]
+square v3 $left_x $vdd_strap $v3
+square v3 $bridge_end $vdd_strap $v3
+
+lassign $vss_track x y
+via2 $x $y
+rect m3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+square v3 $x $y $v3
+rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$vss_strap + 0.2}]
+square v3 $x $vss_strap $v3
+
+# ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
@@ -226,7 +320,13 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 foreach name {a0 a1 a2 a3} {
-    pin $name m1 [expr {$dec_left + 0.07}] [lindex $decoder($name) 1]
+    set y [lindex $decoder($name) 1]
+    rect m1 $edge_left [expr {$y - 0.13}] [expr {$dec_left + 0.1}] [expr {$y + 0.13}]
+    pin $name m1 [expr {$edge_left + 0.07}] $y
+}
+
+foreach name {eq wl_en sae cs pre} {
+    pin $name m2 [lindex $driver($name) 0] [expr {$bottom + 0.07}]
 }
 
 box [lindex $vdd_spine 0]um ${bottom}um [lindex $vdd_spine 1]um [expr {$bottom + 0.5}]um
