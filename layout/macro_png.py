@@ -57,7 +57,10 @@ class Picture:
         text.valign = 1
         self.cell.shapes(self.notes).insert(text)
         length = len(string) * size * 0.75
-        self.extent += db.DBox(x - length, y - size, x + length, y + size)
+        if angle == 90:
+            self.extent += db.DBox(x - size, y - length, x + size, y + length)
+        else:
+            self.extent += db.DBox(x - length, y - size, x + length, y + size)
 
     def outline(self, box, name, size):
         for edge in (db.DBox(box.left, box.bottom, box.right, box.bottom + 0.08),
@@ -68,13 +71,20 @@ class Picture:
         self.note(name, box.center().x, box.top + size, size, "c")
 
     def pins(self, box, size):
+        """Pin names outside the box: left-edge pins to the left, the rest
+        turned, below it."""
         for l, d in LABELS:
             layer = source.find_layer(l, d)
             if layer is None:
                 continue
             for shape in macro.shapes(layer).each():
-                if shape.is_text() and box.contains(db.DPoint(shape.dtext.x, shape.dtext.y)):
-                    self.note(shape.dtext.string, shape.dtext.x, shape.dtext.y, size, "c", 90 if l == 69 else 0)
+                text = shape.dtext if shape.is_text() else None
+                if text is None or not box.contains(db.DPoint(text.x, text.y)):
+                    continue
+                if text.x - whole.left < 0.5:
+                    self.note(text.string, box.left - size / 2, text.y, size, "r")
+                else:
+                    self.note(text.string, text.x, box.bottom - size / 2, size, "r", 90)
 
     def legend(self, x, y, size, shown):
         side = size * 1.4
@@ -141,8 +151,8 @@ for name, box in blocks:
 for n in (0, len(columns) - 1):
     picture.outline(columns[n], f"column {n}", 0.9)
 picture.pins(whole, 0.6)
-picture.scale_bar(whole.left, whole.bottom - 3, 10, 0.9)
-picture.legend(whole.left + 13, whole.bottom - 3, 0.9, shown)
+picture.scale_bar(whole.left, whole.bottom - 6, 10, 0.9)
+picture.legend(whole.left + 13, whole.bottom - 6, 0.9, shown)
 picture.save(f"{prefix}.png", 24)
 
 # ----------------------------------------------------------------------------
