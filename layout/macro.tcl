@@ -42,13 +42,9 @@ set vdd_lines   {57.06 -1.585 -7.10 -17.13}
 set climb       {pc -0.6 -4.2 56.295  eq_b -1.3 -4.9 58.205  pc_b -2.0 -5.6 53.415}
 set line_w      0.4
 
-# drivers' supply rails (y) and their via stacks (x)
-set rail_right  {-1.26 -1.83 -11.11 -2.52 -16.635 -1.83}  ;# vdd_eq, vdd_pc, vdd_sae: y, end
+# via stacks on the drivers' supply rails, right and left of the block
 set right_x     -1.3
-set rail_left   {-1.26 -6.175}              ;# vdd_cs, vdd_wl
 set left_x      -12.65
-set vss_track   {-0.405 -5.75}              ;# drivers' vss met2 at their right edge
-set well_joins  {-8.7 -7.255 -5.975 -1.735} ;# x spans of the drivers' top wells
 
 # supply straps and spines
 set strap_w     0.4
@@ -125,8 +121,30 @@ proc where {cell name} {
 foreach name {a0 a1 a2 a3 wl_en} {
     set decoder($name) [where row_decoder $name]
 }
-foreach name {pc eq_b pc_b wl_en_o eq wl_en sae cs pre vdd_cs vdd_wl} {
+foreach name {pc eq_b pc_b wl_en_o eq wl_en sae cs pre vss vdd_cs vdd_wl vdd_eq vdd_pc vdd_sae} {
     set driver($name) [where control_driver $name]
+}
+
+# a block's paint of one layer in a window, as its bounding box
+proc probe {cell layer x1 y1 x2 y2} {
+    load $cell
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4} { error "no $layer in $cell at $x1 $y1 $x2 $y2" }
+    return $found
+}
+
+# the drivers' top wells, their vss track at the right edge, and where the
+# supply rails of the right-hand domains end
+set wells [probe control_driver nwell -13 -1 0 0]
+set vss_y [lindex $driver(vss) 1]
+set vss_track [probe control_driver m2 -1 [expr {$vss_y - 0.3}] 0 [expr {$vss_y + 0.3}]]
+foreach name {vdd_eq vdd_pc vdd_sae} {
+    set y [lindex $driver($name) 1]
+    set rail_end($name) [lindex [probe control_driver m1 -3 [expr {$y - 0.05}] 0 [expr {$y + 0.05}]] 2]
 }
 foreach cell {bitcell cell_array precharge_cs write_driver_cs sense_amp column
               row_decoder control_driver} {
@@ -246,11 +264,11 @@ foreach y $vdd_lines {
 # Wells where the decoder meets the drivers
 # ----------------------------------------------------------------------------
 # The drivers' top wells end 0.935 um below the decoder's, under the 1.27 um
-# spacing, so they are joined to it (every well here is at vdd).
+# spacing, so they are joined to it across the block (every well here is at
+# vdd); the gap between two of them stays below the join.
 
-foreach {x1 x2} $well_joins {
-    rect nwell $x1 -0.935 $x2 0
-}
+lassign $wells x1 y1 x2 y2
+rect nwell [expr {max($x1, $dec_left)}] $y2 $x2 0
 
 # ----------------------------------------------------------------------------
 # Precharger lines from the drivers over the decoder
@@ -273,8 +291,10 @@ foreach {name via_y channel line_y} $climb {
 # wl_en from the drivers to the decoder
 # ----------------------------------------------------------------------------
 
-set x [lindex $driver(wl_en_o) 0]
-rect m2 [expr {$x - 0.07}] -0.3 [expr {$x + 0.07}] 0.3
+set from [lindex $driver(wl_en_o) 0]
+set to   [lindex $decoder(wl_en) 0]
+rect m2 [expr {min($from, $to) - 0.07}] -0.3 [expr {max($from, $to) + 0.07}] -0.16
+rect m2 [expr {$to - 0.07}] -0.3 [expr {$to + 0.07}] 0
 
 # ----------------------------------------------------------------------------
 # Drivers' supplies
@@ -285,24 +305,29 @@ rect m2 [expr {$x - 0.07}] -0.3 [expr {$x + 0.07}] 0.3
 # drivers' right edge on met4, over the vdd strap, to the lowest vss strap.
 
 set lowest 0
-foreach {y end} $rail_right {
-    rect m1 [expr {$end - 0.1}] [expr {$y - 0.2}] [expr {$right_x + 0.25}] [expr {$y + 0.2}]
+foreach name {vdd_eq vdd_pc vdd_sae} {
+    set y [lindex $driver($name) 1]
+    rect m1 [expr {$rail_end($name) - 0.1}] [expr {$y - 0.2}] [expr {$right_x + 0.25}] [expr {$y + 0.2}]
     stack $right_x $y m3
     set lowest [expr {min($lowest, $y)}]
 }
 rect m3 [expr {$right_x - 0.2}] $lowest [expr {$right_x + 0.2}] [expr {$vdd_strap + $strap_w / 2}]
 
-foreach y $rail_left {
-    rect m1 [expr {$left_x - 0.25}] [expr {$y - 0.2}] -12.0 [expr {$y + 0.2}]
+set lowest 0
+foreach name {vdd_cs vdd_wl} {
+    lassign $driver($name) x y
+    rect m1 [expr {$left_x - 0.25}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
     stack $left_x $y m3
+    set lowest [expr {min($lowest, $y)}]
 }
-rect m3 [expr {$left_x - 0.2}] [lindex $rail_left end] [expr {$left_x + 0.2}] [expr {$vdd_strap + $strap_w / 2}]
+rect m3 [expr {$left_x - 0.2}] $lowest [expr {$left_x + 0.2}] [expr {$vdd_strap + $strap_w / 2}]
 set bridge_end [expr {$vdd_end + 0.25}]
 rect m4 [expr {$left_x - 0.2}] [expr {$vdd_strap - 0.2}] [expr {$bridge_end + 0.2}] [expr {$vdd_strap + 0.2}]
 square v3 $left_x $vdd_strap $v3
 square v3 $bridge_end $vdd_strap $v3
 
-lassign $vss_track x y
+set x [expr {([lindex $vss_track 0] + [lindex $vss_track 2]) / 2}]
+set y [expr {$vss_y - 0.2}]
 via2 $x $y
 rect m3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
 square v3 $x $y $v3
