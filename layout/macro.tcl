@@ -4,11 +4,14 @@
 # The origin is the lower left corner of column 0's cell array.  The decoder
 # (x -8.7 to 0, y 0 to 52.37) and the line drivers (below it, y -27.02 to 0)
 # have that origin too and abut the columns' left edge, where the wordlines
-# and the periphery's control lines meet them on met1.  pc, pc_b and eq_b
-# leave the drivers' top edge on met2 and climb over the decoder on met3 to
-# the precharger's lines above the array.  Supplies: met3 straps across the
-# array on its n-tap rows (vdd) and vss rows, met4 spines right of the array
-# that also take the periphery's vdd lines, and the decoder's met2 rails.
+# and the periphery's control lines meet them on met1.  The columns stand at
+# their pitch in two halves of eight, 1.7 um apart.  pc, pc_b and eq_b leave
+# the drivers' top edge on met2 and climb over the decoder on met3 to the
+# precharger's lines above the array.  vdd and vss run on met3 straps across
+# the array (its n-tap rows and vss rows), which also take the decoder's
+# met2 rails and the drivers' supplies, and on met4 spines right of the
+# array, which take the periphery's vdd lines.  Pin positions are read from
+# the blocks' own labels.
 
 # ----------------------------------------------------------------------------
 # Dimensions (um)
@@ -19,8 +22,6 @@ set pitch       1.84
 set rows        16
 set height      3.24
 set margin      0.265
-set wl_y        0.385
-set array_h     52.37
 set bottom      -27.02
 set top         58.52
 set dec_left    -8.7
@@ -39,7 +40,7 @@ set eq_b_y      58.205
 set vdd_lines   {57.06 -1.585 -7.10 -17.13}
 
 # lines over the decoder: via depth in the drivers, met3 channel, column line
-set climb       {pc -0.6 -4.2 56.295  eq_b -1.3 -4.9 58.205  pc_b -2.0 -5.6 53.415}
+set climb       [list pc -0.6 -4.2 $pc_y  eq_b -1.3 -4.9 $eq_b_y  pc_b -2.0 -5.6 $pc_b_y]
 set line_w      0.4
 
 # via stacks on the drivers' supply rails, right and left of the block
