@@ -79,21 +79,24 @@ captured from dout at the edge that ends cycle 5.
 Access time runs from the wordline rising through half VDD to dout crossing
 half VDD towards its new value, the worse of both polarities.  The following
 table gives it for the drawn column at each corner, from the column bench of
-the sign-off run of commit b829128 (extracted columns, decoder and line
-drivers from their schematics).
+the sign-off run of commit 2f973a9 (extracted columns, decoder and line
+drivers from their schematics), with the read after 200 ns of idle and the
+time by which the precharger latch follows the wordline's fall.
 
 .. csv-table::
-   :header: Corner, Assisted column (ns), Reference column (ns)
+   :header: Corner, Assisted column (ns), After idle (ns), Reference column (ns), Latch after wordline (ns)
 
-   "tt, 1.8 V, 25 C", 5.06, 4.89
-   "ss, 1.4 V, -40 C", 7.48, 4.58
-   "ff, 1.95 V, 85 C", 4.95, 4.90
-   "slow NMOS, fast PMOS, 1.4 V, -40 C", 6.31, 4.79
-   "fast NMOS, slow PMOS, 1.4 V, 85 C", 5.25, 4.82
+   "tt, 1.8 V, 25 C", 5.17, 5.18, 4.97, 0.174
+   "ss, 1.4 V, -40 C", 6.94, 6.97, 4.98, 0.339
+   "ff, 1.95 V, 85 C", 5.02, 5.03, 4.96, 0.141
+   "slow NMOS, fast PMOS, 1.4 V, -40 C", 6.24, 6.28, 5.00, 0.239
+   "fast NMOS, slow PMOS, 1.4 V, 85 C", 5.40, 5.42, 4.99, 0.313
 
 The assisted column is slower than the reference because its sense
-amplifier waits for the precharger latch, which fires only once the
-wordline is off, so that a sense enable can never write the cell.  Figure
+amplifier waits for the precharger latch, which fires only once a dummy
+row in the line drivers, driven and loaded like a third of a wordline, has
+risen and fallen again, so that a sense enable can never write the cell.
+The margin against 8 ns at the slow corner is 1.06 ns.  Figure
 doc/plots/waves.png shows two writes and three reads of the column bench at
 ss, 1.4 V and -40 C (wordlines, bitlines, CVDD, sense enable and dout).
 
@@ -104,7 +107,7 @@ ss, 1.4 V and -40 C (wordlines, bitlines, CVDD, sense enable and dout).
 
 The following table gives every row of the specification with its limit,
 its worst figure over its corners and the margin.  All figures are from the
-sign-off run of commit b829128 (`.ci/run` on a clean clone).  "Extracted"
+sign-off run of commit 2f973a9 (`.ci/run` on a clean clone).  "Extracted"
 means both columns from their layouts, capacitance only, with the decoder
 and line drivers from their schematics.
 
@@ -114,18 +117,18 @@ and line drivers from their schematics.
    "pattern, typical alone", 0 words, 0, met, tt_1v80_25C, macro, extracted
    "pattern, every corner", 0 words, 0, met, all five, macro, extracted
    "pattern at 1.3 V, 0 C and 70 C (stretch)", 0 words, 0, met, ss_1v40_m40C, macro, extracted
-   access time, at most 8 ns, 7.48 ns, 0.52 ns, ss_1v40_m40C, column, extracted
-   write energy ratio, at most 0.70, 0.827, "-0.127, unmet", tt_1v80_25C, energy, extracted
-   read energy (reported), none, 178.2 fJ, , tt_1v80_25C, energy, extracted
-   read energy ratio (reported), none, 0.916, , tt_1v80_25C, energy, extracted
-   macro power, at most 150 uW, 63.1 uW, 86.9 uW, tt_1v80_25C, power, extracted
+   access time, at most 8 ns, 6.94 ns, 1.06 ns, ss_1v40_m40C, column, extracted
+   write energy ratio, at most 0.70, 0.830, "-0.130, unmet, recorded out of reach", tt_1v80_25C, energy, extracted
+   read energy (reported), none, 139.2 fJ, , tt_1v80_25C, energy, extracted
+   read energy ratio (reported), none, 0.926, , tt_1v80_25C, energy, extracted
+   macro power, at most 150 uW, 54.2 uW, 95.8 uW, tt_1v80_25C, power, extracted
    read flips (30 samples), 0 cells, 0, met, fnsp_1v40_85C, column_mc, extracted
-   write time (30 samples), at most 3 ns, 0.527 ns, 2.47 ns, snfp_1v40_m40C, column_mc, extracted
+   write time (30 samples), at most 3 ns, 0.498 ns, 2.50 ns, snfp_1v40_m40C, column_mc, extracted
    unselected flips (60 samples), 0 cells, 0, met, both skews, column_mc, extracted
-   sense margin (60 samples), at least 100 mV, 649 mV, 549 mV, snfp_1v40_m40C, column_mc, extracted
+   sense margin (60 samples), at least 100 mV, 661 mV, 561 mV, snfp_1v40_m40C, column_mc, extracted
    wrong reads (60 samples), 0 reads, 0, met, both skews, column_mc, extracted
-   model access time against transistors, at most 15%, 2.19%, 12.8%, ss_1v40_m40C, model, model against extracted column
-   "model sense enable to dout (project row)", at most 15%, 3.83%, 11.2%, ss_1v40_m40C, model, model against extracted column
+   model access time against transistors, at most 15%, 1.67%, 13.3%, ss_1v40_m40C, model, model against extracted column
+   "model sense enable to dout (project row)", at most 15%, 3.34%, 11.7%, ss_1v40_m40C, model, model against extracted column
 
 Macro power is the supply power with alternating reads and writes every
 40 ns at tt, 1.8 V and 25 C, sequencer excluded, with every word holding
@@ -140,50 +143,84 @@ the supply (the column's sixteenth share of each line), averaged over 16
 flipping writes at tt, 1.8 V and 25 C.  Both columns are charged alike.
 The wordline and din energies are the same for both columns and are left
 out.  The following table gives the breakdown from the energy bench of the
-sign-off run of commit b829128 (extracted).
+sign-off run of commit 2f973a9 (extracted).
 
 .. csv-table::
    :header: "Part, fJ a write", Assisted column, Reference column
 
-   bitline restore, 17.4, 78.0
-   write driver and CVDD, 61.4, 20.6
-   cell flip, -0.1, 10.7
-   data inverter, 5.2, 6.9
-   sense amplifier, 0.1, 0.1
-   "control lines (pc, pc_b, eq_b, cs_o, cs_b, sae)", 29.6, 21.0
-   total, 113.6, 137.3
+   bitline restore, 16.5, 75.9
+   write driver and CVDD, 60.4, 19.8
+   cell flip, -0.1, 10.8
+   data inverter, 5.3, 6.9
+   sense amplifier, 0.1, 0.3
+   "control lines (pc, pc_b, eq_b, cs_o, cs_b, sae)", 29.5, 21.1
+   total, 111.8, 134.7
 
 .. image:: plots/energy.png
 
-The ratio is 0.827 against the limit of 0.70, so the row is unmet.  The
-charge-sharing write saves 60.6 fJ of bitline restore and 10.8 fJ of cell
-flip, but its write driver takes 40.8 fJ more, because CVDD is recharged
-through PS after being shared onto the rising bitline, and its extra
-control lines take 8.6 fJ more.  On the vdd pins alone the ratio is 0.722.
-Seven recorded attempts (doc/attempts) did not close the gap for a
-16-cell bitline.  Read energy over 16 reads is 178.2 fJ against 194.4 fJ
-for the reference column (ratio 0.916).
+The ratio is 0.830 against the limit of 0.70, so the row is unmet, and it
+is recorded as out of reach.  The charge-sharing write saves 59.4 fJ of
+bitline restore and 10.8 fJ of cell flip, but its write driver takes
+40.6 fJ more, because CVDD is recharged through PS after being shared onto
+the rising bitline, and its extra control lines take 8.5 fJ more.  On the
+vdd pins alone the ratio is 0.724.  The best figure was 0.827, in the
+sign-off run of commit 8291e4a; the smaller sense amplifier of this run
+unloads both columns' bitlines, and the reference column, which restores a
+full bitline, gains about twice as much.
+
+With an ideal core and every line at its rising charge the ratio would
+still be 102.3 / 134.6 = 0.76 (sign-off run of commit 8291e4a): the half
+bitline restore that charge sharing saves, 39 fJ, stands against about
+60 fJ that both columns spend alike (cell flip, data inverter and lines)
+and the column's two extra lines (pc_b and eq_b).  Seven recorded attempts
+(doc/attempts) did not close the gap for a 16-cell bitline.
+
+Read energy over 16 reads of a checkerboard is 139.2 fJ a column against
+150.3 fJ for the reference column (ratio 0.926).  The following table
+gives the read breakdown of the same run, with the sense amplifier split
+into its decision while sae is high and the precharge of its internal
+nodes after sae falls.
+
+.. csv-table::
+   :header: "Part, fJ a read", Assisted column, Reference column
+
+   bitline restore, 40.3, 77.1
+   write driver pin, 8.2, 0.0
+   "sense amplifier, decision", 32.3, 32.5
+   "sense amplifier, precharge", 24.8, 22.0
+   "line pc (and pc_b), with the dummy row", 19.1, 9.0
+   line eq_b, 4.7,
+   "line sae (decision 5.2, precharge 4.6)", 9.8, 9.8
+   total, 139.2, 150.3
+
+The amplifier's inputs are nfet_01v8_lvt at 0.84/0.5 um in two fingers,
+with its tail, latch, output resets, SR latch and output inverter at
+0.42/0.15 um and no reset on the fall nodes, because the precharger latch
+already drives the read pair to the rails.  A shorter input channel would
+not decide the pair at the cold slow corner: at a 0.65 V gate, 0.7 V drain,
+ss and -40 C a 1 um wide lvt device carries 0.36 uA at L 0.15 um, 0.85 uA
+at L 0.25 um and 1.57 uA at L 0.5 um (devices bench).
 
 6. Mismatch
 -----------
 
 The column_mc bench draws 30 fixed-seed mismatch samples at each skewed
-corner (1.4 V), writes every cell to its inverse and reads it back, after
-16 writes that set the starting checkerboard.  The following table gives
-the range over the samples of the sign-off run of commit b829128
-(extracted).
+corner (1.4 V), every device's mismatch drawn including the sense
+amplifier's, writes every cell to its inverse and reads it back, after 16
+writes that set the starting checkerboard.  The following table gives the
+range over the samples of the sign-off run of commit 2f973a9 (extracted).
 
 .. csv-table::
    :header: Figure, slow NMOS fast PMOS -40 C, fast NMOS slow PMOS 85 C
 
-   write time (ns), 0.332 to 0.527, judged at the other skew
-   sense margin (mV), 649 to 655, 679 to 751
+   write time (ns), 0.326 to 0.498, 0.210 to 0.274 (judged at the other skew)
+   sense margin (mV), 661 to 670, 678 to 744
    read flips, judged at the other skew, 0
    unselected flips, 0, 0
    wrong reads, 0, 0
-   lowest CVDD in a write, 1.086 V over both corners,
+   lowest CVDD in a write (V), 1.081, 1.082
 
-The reference column read every sample correctly, with at least 1332 mV
+The reference column read every sample correctly, with at least 1359 mV
 of bitline differential, and none of its cells flipped.
 
 7. Minimum supply
@@ -193,20 +230,20 @@ The model bench searches, at each corner's process and temperature, the
 lowest supply in 50 mV steps down from 1.4 V at which the drawn column
 writes and reads both polarities (short transistor runs of the extracted
 column).  The following table gives the result of the sign-off run of
-commit b829128.  The figure feeds the model, whose output goes unknown
+commit 2f973a9.  The figure feeds the model, whose output goes unknown
 below it.
 
 .. csv-table::
    :header: Corner, Minimum supply (V)
 
-   "tt, 25 C", 1.15
-   "ss, -40 C", 1.30
-   "ff, 85 C", 1.00
-   "slow NMOS, fast PMOS, -40 C", 1.20
-   "fast NMOS, slow PMOS, 85 C", 1.10
+   "tt, 25 C", 1.10
+   "ss, -40 C", 1.25
+   "ff, 85 C", 0.90
+   "slow NMOS, fast PMOS, -40 C", 1.15
+   "fast NMOS, slow PMOS, 85 C", 1.05
 
-The slow corner's 1.30 V agrees with the stretch row, whose pattern passes
-at 1.3 V at 0 C and 70 C on the whole macro.
+The slow corner's 1.25 V lies below the stretch row's 1.3 V, whose
+pattern passes at 0 C and 70 C on the whole macro.
 
 .. image:: plots/model.png
 
@@ -215,9 +252,9 @@ at 1.3 V at 0 C and 70 C on the whole macro.
 
 The block benches were run once outside CI where the supply and
 temperature ranges cross beyond the five corners (doc/crossings.rst, on
-commit 4dafa50).  Every case passed.  The narrowest margin was the
+commit b098cf9).  Every case passed.  The narrowest margin was the
 precharger latch against the falling wordline at ff, 1.95 V and -40 C
-(0.15 ns against 0.1 ns).  The design holds no resistor or capacitor of
+(0.12 ns against 0.1 ns).  The design holds no resistor or capacitor of
 the kit.
 
 9. Layout and area
@@ -226,13 +263,19 @@ the kit.
 Both columns are drawn at a pitch of 1.84 um by one short Magic script
 each, over a shared cell array of bitcells mirrored in pairs.  The
 following table gives the areas printed by the sign-off run of commit
-b829128.
+2f973a9.  The bounding box of each is 2.51 um wide, because the n-wells
+reach past the pitch and overlap the neighbour's in the array.
 
 .. csv-table::
-   :header: Column, Area (um2), Area per bit (um2), DRC, LVS
+   :header: Column, Bounding box (um), Area (um2), Area per bit (um2), DRC, LVS
 
-   column, 223.29, 13.96, 0 errors (KLayout deck and Magic), match
-   column_ref, 213.25, 13.33, 0 errors (KLayout deck and Magic), match
+   column, 2.51 by 85.54, 214.71, 13.42, 0 errors (KLayout deck and Magic), match
+   column_ref, 2.51 by 81.54, 204.67, 12.79, 0 errors (KLayout deck and Magic), match
+
+Figure doc/plots/column.png shows the assisted column whole, in three
+strips, and doc/plots/column_cells.png and doc/plots/column_periphery.png
+show two mirrored cells and the periphery up close (the reference column's
+views are column_ref*.png).
 
 .. image:: plots/column.png
 
@@ -255,32 +298,32 @@ one write and one read for the energies, the minimum-supply search), runs
 the model in both simulators, and compares it with a separate read run of
 the drawn column's transistors, which supplies no parameter.  The
 following table gives the parameters and the comparison from the sign-off
-run of commit b829128.
+run of commit 2f973a9.
 
 .. csv-table::
    :header: Parameter, tt 1.8 V 25 C, ss 1.4 V -40 C, ff 1.95 V 85 C, snfp 1.4 V -40 C, fnsp 1.4 V 85 C
 
-   wordline rise (ns), 0.741, 1.838, 0.575, 1.358, 1.148
-   wordline fall (ns), 0.450, 1.042, 0.349, 0.774, 0.710
-   cell read current (uA), 81.5, 38.1, 100.7, 38.1, 52.7
-   bitline capacitance (fF), 27.8, 28.2, 27.4, 28.3, 27.5
-   sense enable to dout at the read pair (ns), 0.799, 4.130, 0.518, 2.650, 1.423
-   sense time constant (ns), 0.786, 1.627, 0.255, 0.886, 1.741
-   write completion (ns), 0.139, 0.285, 0.117, 0.295, 0.176
-   write energy a column (fJ), 107.2, 61.0, 142.5, 62.9, 61.8
-   read energy a column (fJ), 145.6, 82.0, 234.5, 86.3, 85.6
-   minimum supply (V), 1.15, 1.30, 1.00, 1.20, 1.10
-   "access time, model (ns)", 5.058, 7.292, 4.943, 6.292, 5.275
-   "access time, transistors (ns)", 5.058, 7.455, 4.945, 6.206, 5.266
-   access time error (%), 0.006, 2.19, 0.034, 1.39, 0.173
-   "sense enable to dout, transistors (ns)", 0.784, 4.294, 0.512, 2.553, 1.405
-   sense enable to dout error (%), 1.95, 3.83, 1.15, 3.82, 1.30
+   wordline rise (ns), 0.682, 1.633, 0.533, 1.251, 1.040
+   wordline fall (ns), 0.421, 0.969, 0.329, 0.716, 0.646
+   cell read current (uA), 80.9, 37.8, 100.1, 36.6, 52.3
+   bitline capacitance (fF), 27.0, 27.4, 26.6, 27.4, 26.7
+   sense enable to dout at the read pair (ns), 0.869, 3.665, 0.558, 2.557, 1.462
+   sense time constant (ns), 0.667, 1.681, 0.270, 0.695, 1.370
+   write completion (ns), 0.138, 0.286, 0.118, 0.296, 0.176
+   write energy a column (fJ), 103.0, 58.3, 138.6, 60.5, 59.0
+   read energy a column (fJ), 138.7, 78.2, 185.0, 80.9, 82.5
+   minimum supply (V), 1.10, 1.25, 0.90, 1.15, 1.05
+   "access time, model (ns)", 5.187, 7.032, 5.025, 6.306, 5.422
+   "access time, transistors (ns)", 5.175, 6.917, 5.022, 6.255, 5.401
+   access time error (%), 0.236, 1.668, 0.062, 0.815, 0.391
+   "sense enable to dout, transistors (ns)", 0.847, 3.547, 0.546, 2.494, 1.435
+   sense enable to dout error (%), 2.585, 3.335, 2.160, 2.510, 1.903
 
 The rows model_agreement and model_sae_to_dout allow 15%.  The model's
 energies come from one flipping write and one read of one word, so they
-differ from the energy bench's average over 16 (107.2 against 113.6 fJ for
+differ from the energy bench's average over 16 (103.0 against 111.8 fJ for
 a write at tt).  With PS drawn ten times wide the model's write energy
-at tt rose from 107.2 to 163.6 fJ (one model bench run on a patched copy,
+at tt rose from 103.0 to 159.7 fJ (one model bench run on a patched copy,
 outside the sign-off run).  At the slow corner the sense time counts from
 sense enable, which rises while the wordline is still on, and includes
 the wait for the precharger latch.
@@ -300,7 +343,7 @@ output for an unknown or floating value in reset and after it.  The stock
 OpenROAD flow (flow/run.tcl) places and routes the sequencer on
 sky130_fd_sc_hd at 200 MHz, timed at the ss_n40C_1v40 and ff_n40C_1v95
 Liberty corners with a 5% derate.  The following table gives the results
-of the sign-off run of commit b829128.
+of the sign-off run of commit 2f973a9.
 
 .. csv-table::
    :header: Figure, Limit, Result
@@ -324,27 +367,29 @@ moves only after a sense enable that the sequencer launches.
 
 Each planted fault is a patch in tests/faults, applied by the sign-off run
 to a copy of the project.  The following table gives what caught each in
-the sign-off run of commit b829128.
+the sign-off run of commit 2f973a9.
 
 .. csv-table::
    :header: Fault, Caught by, Figure with the fault
 
    equalizer left open, access time (column bench at ss), no valid output
-   PS drawn 4.2 um wide, write energy of the assisted column (at most 125 fJ), 170.3 fJ
+   PS drawn 4.2 um wide, write energy of the assisted column (at most 125 fJ), 168.7 fJ
    one bitline via left out, LVS of the drawn column, bl and blb unmatched
    sense enable one cycle early, sequencer testbench, 1601 failed checks
 
 13. Known limits
 ----------------
 
-The sense amplifier alone resolves 100 mV at half VDD in 1.07 ns at ss,
-1.4 V and -40 C, so in the column the read is decided by the precharger
-latch, which drives the pair to the rails before sense enable.  The
-precharger latch does not resolve 100 mV at half VDD within 20 ns at that
-corner and decides a read only because a read leaves the low bitline at
-ground.  While VDD ramps through about 1 V the unselected wordlines rise
-to 80 mV at the slow corner.  eq must not rise while cs is high, which the
-sequencer never does.
+The sense amplifier alone, with driven inputs, resolves 100 mV at half VDD
+in 1.24 ns at ss, 1.4 V and -40 C and the read pair in 2.83 ns, so in the
+column the read is decided by the precharger latch, which drives the pair
+to the rails before sense enable.  The precharger latch does not resolve
+100 mV at half VDD within 20 ns at that corner and decides a read only
+because a read leaves the low bitline at ground.  The read flag that keeps
+the dummy row low in writes floats high for the 25 ns that pre is low in
+each access.  While VDD ramps through about 1 V the unselected wordlines
+rise to 80 mV at the slow corner.  eq must not rise while cs is high, which
+the sequencer never does.
 
 The plots are generated by doc/plots/plots.tcl and doc/plots/layout_png.py
 (`make plots`) from `signoff sim` runs of the column bench at ss and the

@@ -170,3 +170,103 @@ it.
        access.
      - mid_rail_nodes in the column, energy, column_mc, precharge, macro and
        power benches; rows column_mid_rail and macro_mid_rail
+
+Review of the built specification
+=================================
+
+The sign-off run of commit 8291e4a, the netlists and the supply currents of
+one energy run at tt on the extracted columns were reviewed against the
+specification, the lock and the plan's later work.  The table gives each
+finding, its fix and the run that covers it.  R20 to R23 concern the drawn
+decoder and line drivers, the underdrive mode and the march self-test,
+which are not built yet, and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The write-energy row is out of reach with 16 cells on a bitline: 0.827
+       on the extracted columns, and 0.76 even with an ideal core and every
+       line at its rising charge.
+     - High
+     - The lock records the row as out of reach with records 5 to 7 of
+       doc/attempts.  It stays in signoff/pending, printed as unmet with its
+       best figure, and the README and the datasheet give the bound and its
+       cause.
+     - energy bench, row write_energy_ratio (sign-off run of commit
+       b098cf9)
+   * - R17
+     - The sense amplifier took 90.4 fJ on the sense pin and 20.6 fJ on the
+       sae line of a 178.2 fJ read, sized for offset at half VDD while the
+       pair it decides is at least 649 mV apart and already being driven to
+       the rails.
+     - Medium
+     - lvt inputs 0.84/0.5 um in two fingers, tail, latch, output resets,
+       SR latch and output inverter at 0.42/0.15 um, and no reset on the
+       fall nodes, which precharge through the latch nfets.  The block is
+       redrawn 18.07 um tall with short internal nodes, and the sae driver
+       is sized at a fanout of 6 for the smaller load.  Three recorded
+       attempts in doc/attempts (read_energy).
+     - energy bench, read breakdown with the amplifier split by phase;
+       column_mc rows with the amplifier's own mismatch (sign-off run of
+       commit b098cf9)
+   * - R18
+     - A short-channel StrongARM would not decide the read pair at ss and
+       -40 C, and the sense_amp bench's 2 kOhm source hid the kickback on a
+       floating bitline.
+     - Medium
+     - The precharger latch stays the deciding block.  The devices bench
+       prints the lvt drain current at a 0.65 V gate for L 0.15, 0.25, 0.5
+       and 1 um at every corner, and the sense_amp bench decides pairs on
+       floating 28 fF bitlines set by .ic and prints the kickback.
+     - devices and sense_amp benches (sign-off run of commit b098cf9)
+   * - R19
+     - The latch's sense-enable term counted four long-channel inverters
+       after wl_en_o, not the wordline itself (0.16 ns at ff against
+       0.1 ns), and a drawn decoder would fall later.
+     - High
+     - control_driver fires the latch after the fall of a dummy row: a copy
+       of the decoder's path at a third of the wordline driver's current
+       into a third of a wordline's load, switched in reads only by a read
+       flag that cs clears and pre sets.  An armed flag, set as the dummy row
+       rises and cleared by pre, makes a sense enable that rises with the
+       wordline wait for its fall.  The four long-channel inverters are
+       gone.
+     - column bench, rows latch_after_wordline and early_sense_flips at
+       every corner (sign-off run of commit b098cf9); on the extracted
+       decoder once it is drawn
+   * - R20
+     - A break-before-make row at half VDD passes by construction.
+     - Medium
+     - Open: the locked row break_before_make waits for the drawn line
+       drivers (signoff/pending, control_driver).
+     - signoff/control_driver.toml, not built yet
+   * - R21
+     - A wordline step a threshold below VDD stops under the pass gate's
+       threshold.
+     - Medium
+     - Open: the underdrive mode is not built.
+     - not built yet
+   * - R22
+     - A march on the request port would break the sequencer's setup slack.
+     - Medium
+     - Open: the march self-test is not built.
+     - not built yet
+   * - R23
+     - The march's planted fault would pass a broken March C-.
+     - Medium
+     - Open: the march self-test is not built.
+     - not built yet
+   * - R24
+     - The layout plots were 1600 by 62 pixels.
+     - Low
+     - doc/plots/layout_png.py draws each column whole in three strips, and
+       close views of two mirrored cells and of the periphery, in the kit's
+       colours with a layer legend.
+     - the committed PNGs in doc/plots, made by `make plots`
