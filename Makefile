@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/vassist_sram.toml
 CONFIGS  := signoff/column.toml signoff/column_ref.toml signoff/row_decoder.toml \
-            signoff/control_driver.toml $(CONFIG)
+            signoff/control_driver.toml signoff/macro.toml $(CONFIG)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -159,5 +159,6 @@ PYTHON ?= $(PYTHON_EXE)
 plots: build
 	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column.gds column doc/plots/column
 	$(PYTHON) doc/plots/layout_png.py $(LAYOUT)/column_ref.gds column_ref doc/plots/column_ref
+	$(PYTHON) doc/plots/macro_png.py $(LAYOUT)/macro.gds doc/plots/macro
 	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
 	tclsh doc/plots/plots.tcl

@@ -1,7 +1,7 @@
 # ============================================================================
 # macro_png.py    PNG views of the assembled macro
 # ============================================================================
-# usage: $PYTHON_EXE layout/macro_png.py GDS PREFIX
+# usage: $PYTHON_EXE doc/plots/macro_png.py GDS PREFIX
 # writes PREFIX.png (whole macro) and PREFIX_corner.png (decoder, drivers
 # and the first columns where they meet)
 
