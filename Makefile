@@ -127,7 +127,8 @@ LAYOUT := build/layout
 
 layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds \
         $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds \
-        $(LAYOUT)/row_decoder.gds $(LAYOUT)/control_driver.gds
+        $(LAYOUT)/row_decoder.gds $(LAYOUT)/control_driver.gds \
+        $(LAYOUT)/control_driver_ref.gds
 
 $(LAYOUT)/cell_array.gds: $(LAYOUT)/bitcell.gds
 $(LAYOUT)/column.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_cs.gds \

@@ -50,12 +50,12 @@ C {lab_pin.sym} -20 260 0 0 {name=l18 lab=pc_on}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {fanout 6 on 16 precharge and equalizer sets} 80 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M_PC_P L=0.15 W=2.00 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M_PC_P L=0.15 W=2.00 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l21 lab=vdd_pc}
 C {lab_pin.sym} 500 260 0 0 {name=l22 lab=pc_on}
 C {lab_pin.sym} 540 290 0 1 {name=l23 lab=pc}
 C {lab_pin.sym} 540 260 0 1 {name=l24 lab=vdd_pc}
-T {fanout 6 on 16 precharge and equalizer sets} 600 240 0 0 0.25 0.25 {}
+T {fanout 6 on 16 precharge and equalizer sets, two fingers: a drawn row holds 1.3 um of PMOS} 600 240 0 0 0.25 0.25 {}
 T {write select} 0 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M_CS_N_N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l25 lab=cs_n}
@@ -87,24 +87,24 @@ C {lab_pin.sym} -20 720 0 0 {name=l42 lab=cs_n}
 C {lab_pin.sym} 20 750 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 720 0 1 {name=l44 lab=vss}
 T {fanout 6 on 16 enable pairs} 80 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=M_CS_O_P L=0.15 W=1.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=M_CS_O_P L=0.15 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 690 0 1 {name=l45 lab=vdd_cs}
 C {lab_pin.sym} 500 720 0 0 {name=l46 lab=cs_n}
 C {lab_pin.sym} 540 750 0 1 {name=l47 lab=cs_o}
 C {lab_pin.sym} 540 720 0 1 {name=l48 lab=vdd_cs}
-T {fanout 6 on 16 enable pairs} 600 700 0 0 0.25 0.25 {}
+T {fanout 6 on 16 enable pairs, two fingers: a drawn row holds 1.3 um of PMOS} 600 700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=M_CS_B_N L=0.15 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 1 {name=l49 lab=cs_b}
 C {lab_pin.sym} 1020 720 0 0 {name=l50 lab=cs_on}
 C {lab_pin.sym} 1060 750 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1060 720 0 1 {name=l52 lab=vss}
 T {fanout 6 on 16 enable pairs} 1120 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 720 0 0 {name=M_CS_B_P L=0.15 W=1.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 720 0 0 {name=M_CS_B_P L=0.15 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 690 0 1 {name=l53 lab=vdd_cs}
 C {lab_pin.sym} 1540 720 0 0 {name=l54 lab=cs_on}
 C {lab_pin.sym} 1580 750 0 1 {name=l55 lab=cs_b}
 C {lab_pin.sym} 1580 720 0 1 {name=l56 lab=vdd_cs}
-T {fanout 6 on 16 enable pairs} 1640 700 0 0 0.25 0.25 {}
+T {fanout 6 on 16 enable pairs, two fingers: a drawn row holds 1.3 um of PMOS} 1640 700 0 0 0.25 0.25 {}
 T {sense enable} 0 840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=M_SAE_N_N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 950 0 1 {name=l57 lab=sae_n}
@@ -118,15 +118,15 @@ C {lab_pin.sym} 500 980 0 0 {name=l62 lab=sae}
 C {lab_pin.sym} 540 1010 0 1 {name=l63 lab=sae_n}
 C {lab_pin.sym} 540 980 0 1 {name=l64 lab=vdd_sae}
 T {predriver} 600 960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=M_SAE_O_N L=0.15 W=1.30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=M_SAE_O_N L=0.15 W=1.30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 1 {name=l65 lab=sae_o}
 C {lab_pin.sym} 1020 980 0 0 {name=l66 lab=sae_n}
 C {lab_pin.sym} 1060 1010 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1060 980 0 1 {name=l68 lab=vss}
-T {fanout 6 on 16 sense amplifiers} 1120 960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 980 0 0 {name=M_SAE_O_P L=0.15 W=2.60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fanout 6 on 16 sense amplifiers, two fingers: a drawn row holds 1.0 um of NMOS} 1120 960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 980 0 0 {name=M_SAE_O_P L=0.15 W=2.60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 950 0 1 {name=l69 lab=vdd_sae}
 C {lab_pin.sym} 1540 980 0 0 {name=l70 lab=sae_n}
 C {lab_pin.sym} 1580 1010 0 1 {name=l71 lab=sae_o}
 C {lab_pin.sym} 1580 980 0 1 {name=l72 lab=vdd_sae}
-T {fanout 6 on 16 sense amplifiers} 1640 960 0 0 0.25 0.25 {}
+T {fanout 6 on 16 sense amplifiers, two fingers: a drawn row holds 1.3 um of PMOS} 1640 960 0 0 0.25 0.25 {}
