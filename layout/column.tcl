@@ -38,6 +38,9 @@ set wl_y        0.385
 # Leaves
 # ----------------------------------------------------------------------------
 
+# The sense amplifier's implant band is a mask hint, which only survives
+# the read as one.
+gds maskhints yes
 foreach leaf {cell_array precharge_cs write_driver_cs sense_amp} {
     gds read build/layout/$leaf.gds
 }

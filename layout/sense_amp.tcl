@@ -308,6 +308,16 @@ cut mcon $ptct_x1 $nd_ct
 via1 $vss_x [expr {$nd_ct + $h}]
 rect m1 [expr {$vss_x - 0.16}] [expr {$nd_ct - 0.03}] [expr {$ptct_x1 + $ct + 0.06}] [expr {$nd_ct + $ct + 0.03}]
 
+# n+ implant band across the pitch
+# LN_BL's implant ends 0.19 um short of the next column's LN_BLB, and Magic
+# would close that gap in the parent with necks under nsdm.2, so a 0.38 um
+# band (a mask hint) joins both rows edge to edge.  Its bottom is the top of
+# LN_BL's implant, which is also the top of the p-tap's psdm.
+set band_d2 [expr {$nd_d1 - 0.125}]
+set band_d1 [expr {$band_d2 - 0.38}]
+units microns
+property MASKHINTS_NSDM [format "0 %.3f %.3f %.3f" -$band_d2 $pitch -$band_d1]
+
 # ----------------------------------------------------------------------------
 # Cross-over, latch pfets, n-tap and resets
 # ----------------------------------------------------------------------------
@@ -381,6 +391,20 @@ contact ndc $mct_x1 $tail_ct
 mcon_to $tct_x1 $tail_ct $vss_x
 stack $mct_x1 $tail_ct
 
+# The wells of a tiled row join across every column, so the tail and the
+# SR latch's nfets get a p-tap of their own beside the tail (LU.2), tied
+# down the right edge on met1 to the NMOS bar's vss line.
+set sub_x1   1.315   ;# difftap.3 from the tail
+set sub_x2   1.75
+set sub_d1   9.645   ;# licon.9 and psdm.5a below the sae contact
+set sub_d2   9.925   ;# its psdm 0.38 from the hole in the legs' nsdm
+set subct_x1 1.45
+set sub_ct   [row_ct $sub_d1 $sub_d2]
+rect psd $sub_x1 $sub_d1 $sub_x2 $sub_d2
+contact psc $subct_x1 $sub_ct x
+cut mcon $subct_x1 $sub_ct
+rect m1 [expr {$subct_x1 - 0.06}] [expr {$sub_ct - 0.03}] [expr {$subct_x1 + $ct + 0.06}] [expr {$sub_ct + $ct + 0.03}]
+
 # ----------------------------------------------------------------------------
 # SR latch
 # ----------------------------------------------------------------------------
@@ -425,6 +449,7 @@ foreach x [list $wct_x1 $wct_x2] { cut ndc $x $sleg_ct ; cut pdc $x $pbar_ct }
 contact ndc $mct_x1 $nbar_ct x
 cut mcon $mct_x1 $nbar_ct
 line $nbar_ct
+rect m1 $subct_x1 [expr {$sub_ct - 0.03}] [expr {$subct_x1 + 0.2}] [expr {$nbar_ct + $h}]
 contact pdc $mct_x1 $pbar_ct x
 cut mcon $mct_x1 $pbar_ct
 line $pbar_ct

@@ -47,7 +47,9 @@ set pa_d1       1.99    ;# PS and PCS, difftap.3 below the n-tap
 set pa_d2       2.41
 set well1_d2    2.59
 set cvdd_d      1.915   ;# cvdd via above PA, met2.2 from the wvdd via
-set wvdd_d      2.55    ;# wvdd jog onto the middle track, li.3 above the legs
+set wvdd_d      2.46    ;# wvdd jog onto the middle track, li.3 below cvdd's
+set sub_d1      2.72    ;# p-tap between the legs, difftap.11 below the well
+set sub_d2      3.13
 set leg_d1      2.93    ;# difftap.9 below the small well
 set legct_d1    2.99
 set legcs_d1    3.215   ;# cs poly across both legs
@@ -143,6 +145,7 @@ set ntap1_ct [expr {($ntap1_d1 + $ntap1_d2) / 2 - $h}]
 set ntap2_ct [expr {($ntap2_d1 + $ntap2_d2) / 2 - $h}]
 set tapct_x1 [expr {($tap_x1 + $tap_x2) / 2 - $h}]
 set ptap_ct  [expr {($ptap_d1 + $dn_d2) / 2 - $h}]
+set sub_ct   [expr {($sub_d1 + $sub_d2) / 2 - $h}]
 
 # ----------------------------------------------------------------------------
 # Diffusion and wells
@@ -161,6 +164,10 @@ rect nwell -$well_over $well2_d1 [expr {$pitch + $well_over}] $well2_d2
 
 rect ndiff $dp_x1 $dn_d1 [expr {$pitch - $row_x1}] $dn_d2
 rect psd   $tap_x1 $ptap_d1 $tap_x2 $dn_d2
+
+# The wells of a tiled row join across every column, so the pull-down legs
+# get a p-tap of their own between them (LU.2).
+rect psd   $mct_x1 $sub_d1 [expr {$mct_x1 + 0.18}] $sub_d2
 
 # ----------------------------------------------------------------------------
 # Poly
@@ -189,6 +196,7 @@ gate_contact [expr {($gate_x3 + $gate_x4) / 2 - $h}] $din_d
 cut nsc $tapct_x1 $ntap1_ct
 cut nsc $tapct_x1 $ntap2_ct
 cut psc $tapct_x1 $ptap_ct
+cut psc $mct_x1 $sub_ct
 
 cut pdc $ect_x1 $pa_ct
 cut pdc $mct_x1 $pa_ct
@@ -216,7 +224,8 @@ rect li $tapct_x1 $ntap1_ct [expr {$ect_x1 + $ct}] [expr {$ntap1_ct + $ct}]
 rect li $ect_x1 $ntap1_ct [expr {$ect_x1 + $ct}] [expr {$pa_ct + $ct + $li_over}]
 
 # cvdd and wvdd on PA
-rect li $mct_x1 $cvdd_d [expr {$mct_x1 + $ct}] [expr {$pa_ct + $ct + $li_over}]
+rect li $mct_x1 $cvdd_d [expr {$mct_x1 + $ct}] [expr {$pa_ct + $ct}]
+rect li [expr {$mct_x1 - $li_over}] $pa_ct [expr {$mct_x1 + $ct + $li_over}] [expr {$pa_ct + $ct}]
 rect li $rct_x1 [expr {$pa_ct - $li_over}] [expr {$rct_x1 + $ct}] [expr {$wvdd_d + $ct}]
 rect li $mct_x1 $wvdd_d [expr {$rct_x1 + $ct}] [expr {$wvdd_d + $ct}]
 
@@ -225,8 +234,9 @@ pair li $bct_x1 [expr {$legct_d1 - $li_over}] [expr {$bct_x1 + $ct}] [expr {$pxc
 pair li $ect_x1 [expr {$pxct_d1 - $li_over}] [expr {$ect_x1 + $ct}] [expr {$pxct_d1 + $ct + $li_over}]
 pair li $bct_x1 $pxct_d1 [expr {$ect_x1 + $ct}] [expr {$pxct_d1 + $ct}]
 
-# vss on the NMOS bar, wvdd on PX
-rect li $mct_x1 [expr {$n1_ct - $li_over}] [expr {$mct_x1 + $ct}] [expr {$n1_ct + $ct + $li_over}]
+# vss on the NMOS bar and up to the legs' p-tap, wvdd on PX
+rect li $mct_x1 $sub_ct [expr {$mct_x1 + $ct}] [expr {$n1_ct + $ct + $li_over}]
+rect li [expr {$mct_x1 - $li_over}] $sub_ct [expr {$mct_x1 + $ct + $li_over}] [expr {$sub_ct + $ct}]
 rect li [expr {$mct_x1 - $li_over}] $pxwct_d1 [expr {$mct_x1 + $ct + $li_over}] [expr {$pxwct_d1 + $ct}]
 
 # din_b, from its contact to the data inverter's outputs
