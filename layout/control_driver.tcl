@@ -6,7 +6,8 @@
 # contacts alternate on one 0.345 um grid, so that li runs up and down the
 # grid columns, metal 1 along fixed tracks and metal 2 between the rows.
 # Every supply domain has its own rail and well, and the wells end 1.45 um
-# short of the right edge, clear of the column's own wells.
+# short of the right edge, clear of the column's own wells.  The top row's
+# wells run on to the top edge, where the decoder's well begins.
 
 load control_driver
 
@@ -206,6 +207,18 @@ proc join {row c} { li $row $c 0.9 3.8 }
 set tl $pad_l
 set tu $pad_u
 
+# pc, eq_b and pc_b end on via2 landings for the assembly's met3 climb, well
+# below the top edge, because the decoder's met2 vdd rail stands over them
+# from the top edge up
+set pc_land   -0.6
+set eq_b_land -1.3
+set pc_b_land -2.0
+
+proc landing {c y} {
+    set x [X $c]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.225}] [expr {$x + 0.14}] [expr {$y + 0.225}]
+}
+
 # ============================================================================
 # Row 1: cs drivers (vdd_cs) and eq drivers (vdd_eq)
 # ============================================================================
@@ -233,6 +246,12 @@ vss_rail 1 0 28
 vdd_rail 1 0 12 0 12
 vdd_rail 1 18 28 18 28
 
+# The decoder's well starts at the top edge, 0.935 um above these, which is
+# under the 1.27 um spacing, so they are carried up to meet it.
+foreach {c1 c2} {0 12 18 28} {
+    rect nwell [expr {[X $c1] - 0.395}] [Y 1 [expr {$pt + 0.74}]] [expr {[X $c2] + 0.395}] 0
+}
+
 # cs_on
 join 1 0
 pin 1 0 [T t2] ; reach 1 11 $tl [T t2] ; pin 1 11 [T t2] ; m1 1 [T t2] 0 11
@@ -251,11 +270,11 @@ m2 14 [Y 1 [T t7]] $cs_b_y ; via_at [X 14] $cs_b_y
 rect m1 [expr {[X 8] - 0.16}] [expr {$cs_o_y - 0.115}] 0 [expr {$cs_o_y + 0.115}]
 rect m1 [expr {[X 14] - 0.16}] [expr {$cs_b_y - 0.115}] 0 [expr {$cs_b_y + 0.115}]
 
-# eq_b, to the cs NAND, the top edge and down to the wl NAND
+# eq_b, to the cs NAND, up to its landing and down to the wl NAND
 reach 1 3 $tl [T t8] ; pin 1 3 [T t8]
 join 1 26 ; pin 1 26 [T t8] ; via 1 26 [T t8]
 m1 1 [T t8] 1 26 ; via 1 1 [T t8]
-m2 26 [Y 1 [T t8]] 0
+m2 26 [Y 1 [T t8]] [expr {$eq_b_land + 0.225}]
 m2 1 [Y 2 [T t7]] [Y 1 [T t8]]
 
 # cs and eq inputs, up from the bottom edge
@@ -275,9 +294,9 @@ reach 1 22 3.8 [T t3] ; pin 1 22 [T t3]
 reach 1 24 0.9 [T t3] ; pin 1 24 [T t3]
 m1 1 [T t3] 19 24
 
-# pc, from row 2 to the eq NAND and on to the top edge
+# pc, from row 2 to the eq NAND and on to its landing
 reach 1 21 $tl [T t2] ; pin 1 21 [T t2] ; m1 1 [T t2] 21 24 ; via 1 24 [T t2]
-m2 24 [Y 2 [T t7]] 0
+m2 24 [Y 2 [T t7]] [expr {$pc_land + 0.225}]
 
 # ============================================================================
 # Row 2: wl_en drivers (vdd_wl) and the precharge drivers
@@ -337,7 +356,8 @@ reach 2 17 $tu [T t6] ; pin 2 17 [T t6] ; m1 2 [T t6] 17 22
 join 2 24 ; pin 2 24 $tu ; pin 2 27 $tu ; m1 2 $tu 24 27
 pin 2 24 [T t7] ; via 2 24 [T t7]
 join 2 28 ; pin 2 28 [T t7] ; via 2 28 [T t7]
-m2 28 [Y 2 [T t7]] 0
+m2 28 [Y 2 [T t7]] [expr {$pc_b_land + 0.225}]
+foreach {c y} [list 24 $pc_land 26 $eq_b_land 28 $pc_b_land] { landing $c $y }
 
 # ready and dummy_off from row 3
 reach 2 19 $tu [T t7] ; pin 2 19 [T t7] ; via 2 19 [T t7]
@@ -541,9 +561,9 @@ port vdd_sae m1 [X 24] [Y 4 $vdd_y]
 port cs_b    m1 -0.07 $cs_b_y
 port cs_o    m1 -0.07 $cs_o_y
 port sae_o   m1 -0.07 $sae_y
-port pc      m2 [X 24] -0.07
-port eq_b    m2 [X 26] -0.07
-port pc_b    m2 [X 28] -0.07
+port pc      m2 [X 24] $pc_land
+port eq_b    m2 [X 26] $eq_b_land
+port pc_b    m2 [X 28] $pc_b_land
 port wl_en_o m2 $wl_en_x -0.07
 foreach {name c} {cs 5 eq 23 wl_en 3 pre 17 sae 21} {
     port $name m2 [X $c] [expr {$bottom + 0.07}]

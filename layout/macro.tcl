@@ -5,8 +5,8 @@
 # (x -8.7 to 0, y 0 to 52.37) and the line drivers (below it, y -27.02 to 0)
 # have that origin too and abut the columns' left edge, where the wordlines
 # and the periphery's control lines meet them on met1.  The columns stand at
-# their pitch in two halves of eight, 1.7 um apart.  pc, pc_b and eq_b leave
-# the drivers' top edge on met2 and climb over the decoder on met3 to the
+# their pitch from x = 0.  pc, pc_b and eq_b leave the drivers on met2
+# landings below their top edge and climb over the decoder on met3 to the
 # precharger's lines above the array.  vdd and vss run on met3 straps across
 # the array (its n-tap rows and vss rows), which also take the decoder's
 # met2 rails and the drivers' supplies, and on met4 spines right of the
@@ -26,8 +26,6 @@ set bottom      -27.02
 set top         58.52
 set dec_left    -8.7
 set edge_left   -12.9
-set split       8
-set gap         1.7
 
 # column tracks and line centres
 set vss_x       0.185
@@ -39,8 +37,8 @@ set pc_y        56.295
 set eq_b_y      58.205
 set vdd_lines   {57.06 -1.585 -7.10 -17.13}
 
-# lines over the decoder: via depth in the drivers, met3 channel, column line
-set climb       [list pc -0.6 -4.2 $pc_y  eq_b -1.3 -4.9 $eq_b_y  pc_b -2.0 -5.6 $pc_b_y]
+# lines over the decoder: met3 channel, column line
+set climb       [list pc -4.2 $pc_y  eq_b -4.9 $eq_b_y  pc_b -5.6 $pc_b_y]
 set line_w      0.4
 
 # via stacks on the drivers' supply rails, right and left of the block
@@ -54,8 +52,8 @@ set vss_strap   2.435                     ;# vss rows, every 6.48
 set dec_vdd     {-2.95 -2.3}              ;# via columns on the decoder's rails
 set vdd_end     -3.45
 set dec_vss     {-1.5 -0.75}
-set vdd_spine   {31.7 32.7}
-set vss_spine   {33.1 34.1}
+set vdd_spine   {30.0 31.0}
+set vss_spine   {31.4 32.4}
 
 # Magic's via sizes, enclosures included
 set v1          0.26
@@ -107,6 +105,9 @@ proc pin {name layer x y} {
 # dout, and the decoder's wl_en (the drivers' wl_en_o here), would join
 # separate nets by name in the flattened extraction.
 
+# The sense amplifiers' implant band is a mask hint, which only survives the
+# read as one.
+gds maskhints yes
 foreach block {column row_decoder control_driver} {
     gds read build/layout/$block.gds
 }
@@ -138,9 +139,8 @@ proc probe {cell layer x1 y1 x2 y2} {
     return $found
 }
 
-# the drivers' top wells, their vss track at the right edge, and where the
-# supply rails of the right-hand domains end
-set wells [probe control_driver nwell -13 -1 0 0]
+# the drivers' vss track at the right edge, and where the supply rails of
+# the right-hand domains end
 set vss_y [lindex $driver(vss) 1]
 set vss_track [probe control_driver m2 -1 [expr {$vss_y - 0.3}] 0 [expr {$vss_y + 0.3}]]
 foreach name {vdd_eq vdd_pc vdd_sae} {
@@ -155,17 +155,7 @@ foreach cell {bitcell cell_array precharge_cs write_driver_cs sense_amp column
 }
 
 proc column_x {column} {
-    expr {$column * $::pitch + ($column >= $::split ? $::gap : 0)}
-}
-
-# The drivers' pc, eq_b and pc_b tracks end at their top edge under the
-# decoder's met2 vdd rail, so their last 0.3 um is cut away here and the
-# lines leave on met3 from vias below.
-load control_driver
-foreach name {pc eq_b pc_b} {
-    set x [lindex $driver($name) 0]
-    box [snap [expr {$x - 0.2}]]um -0.3um [snap [expr {$x + 0.2}]]um 0
-    erase m2
+    expr {$column * $::pitch}
 }
 
 load macro
@@ -176,53 +166,6 @@ for {set column 0} {$column < $columns} {incr column} {
 getcell row_decoder child 0 0 parent 0 0
 getcell control_driver child 0 0 parent 0 0
 set right [expr {[column_x [expr {$columns - 1}]] + $pitch}]
-
-# ----------------------------------------------------------------------------
-# Gap between the two halves of the array
-# ----------------------------------------------------------------------------
-# The periphery's NMOS rows lie between n-wells that would join across all
-# sixteen columns, leaving latch-up reach (LU.2) to the p-taps round the
-# wells' ends, which fails in the middle columns.  A gap after column 7
-# ends the wells there, and met1 bridges it: every line that crosses the
-# column's edge (array rows from each pair's n-tap row, then the periphery's
-# lines below and above the array).
-
-set bridge_x1 [expr {[column_x [expr {$split - 1}]] + $pitch}]
-set bridge_x2 [column_x $split]
-set bridges {}
-for {set pair 0} {$pair <= $rows / 2} {incr pair} {
-    set base [expr {$margin + $pair * 2 * $height}]
-    lappend bridges [expr {$base - 0.13}] [expr {$base + 0.13}]
-    if {$pair == $rows / 2} { break }
-    foreach {centre half} {2.17 0.13  2.855 0.115  3.625 0.115  4.31 0.13} {
-        lappend bridges [expr {$base + $centre - $half}] [expr {$base + $centre + $half}]
-    }
-}
-lappend bridges -26.845 -26.565  -24.05 -23.77  -22.375 -22.095  -20.93 -20.65 \
-                -18.39 -18.16  -17.27 -16.99  -8.24 -7.9  -7.24 -6.96 \
-                -6.625 -6.345  -4.165 -3.885  -1.725 -1.445  -0.9 -0.67 \
-                -0.38 -0.15  52.515 52.785  53.3 53.53  56.18 56.41 \
-                56.925 57.195  58.09 58.32
-foreach {y1 y2} $bridges {
-    rect m1 $bridge_x1 $y1 $bridge_x2 $y2
-}
-
-# ----------------------------------------------------------------------------
-# N+ implant where two sense amplifiers abut
-# ----------------------------------------------------------------------------
-# Each amplifier's n+ implant steps down from its left half to its right
-# edge, which ends 0.19 um from the next column's upper step.  Magic closes
-# that gap in the parent cell with necks that KLayout finds under 0.38 um
-# (nsdm.1, nsdm.2), so a 0.38 um band of implant (a mask hint, in um as the
-# units are set) joins the two steps.
-
-set hints {}
-for {set column 1} {$column < $columns} {incr column} {
-    if {$column == $split} { continue }
-    set x [column_x $column]
-    lappend hints [snap [expr {$x - 0.815}]] -14.825 [snap [expr {$x + 0.095}]] -14.445
-}
-property MASKHINTS_NSDM $hints
 
 # ----------------------------------------------------------------------------
 # Supply straps over the array
@@ -262,21 +205,11 @@ foreach y $vdd_lines {
 }
 
 # ----------------------------------------------------------------------------
-# Wells where the decoder meets the drivers
-# ----------------------------------------------------------------------------
-# The drivers' top wells end 0.935 um below the decoder's, under the 1.27 um
-# spacing, so they are joined to it across the block (every well here is at
-# vdd); the gap between two of them stays below the join.
-
-lassign $wells x1 y1 x2 y2
-rect nwell [expr {max($x1, $dec_left)}] $y2 $x2 0
-
-# ----------------------------------------------------------------------------
 # Precharger lines from the drivers over the decoder
 # ----------------------------------------------------------------------------
 
-foreach {name via_y channel line_y} $climb {
-    set x [lindex $driver($name) 0]
+foreach {name channel line_y} $climb {
+    lassign $driver($name) x via_y
     set h [expr {$line_w / 2}]
     via2 $x $via_y
     rect m3 [expr {$channel - $h}] [expr {$via_y - $h}] [expr {$x + $h}] [expr {$via_y + $h}]
