@@ -177,9 +177,9 @@ Review of the built specification
 The sign-off run of commit 8291e4a, the netlists and the supply currents of
 one energy run at tt on the extracted columns were reviewed against the
 specification, the lock and the plan's later work.  The table gives each
-finding, its fix and the run that covers it.  R20 to R23 concern the drawn
-decoder and line drivers, the underdrive mode and the march self-test,
-which are not built yet, and stand open.
+finding, its fix and the run that covers it.  R21 to R23 concern the
+underdrive mode and the march self-test, which are not built yet, and
+stand open.
 
 .. list-table::
    :header-rows: 1
@@ -239,14 +239,17 @@ which are not built yet, and stand open.
        wordline wait for its fall.  The four long-channel inverters are
        gone.
      - column bench, rows latch_after_wordline and early_sense_flips at
-       every corner (sign-off run of commit b098cf9); on the extracted
-       decoder once it is drawn
+       every corner, with the decoder and the line drivers extracted
+       (sign-off run of commit @@RUN@@)
    * - R20
      - A break-before-make row at half VDD passes by construction.
      - Medium
-     - Open: the locked row break_before_make waits for the drawn line
-       drivers (signoff/pending, control_driver).
-     - signoff/control_driver.toml, not built yet
+     - The line drivers are drawn, and their bench switches eq, cs and pre
+       on one edge with the 16 extracted columns on the lines, judging each
+       line off past 80% and on past 20% of its swing.  The pc_b pull-down
+       was widened for the fast corner (doc/failures.rst, entry 15).
+     - signoff/control_driver.toml, row break_before_make at tt, ss and ff
+       (sign-off run of commit @@RUN@@)
    * - R21
      - A wordline step a threshold below VDD stops under the pass gate's
        threshold.

@@ -256,3 +256,58 @@ loaded machine under a 5-minute time-out.
 Fix: the model bench's time-out is raised to 10 minutes in
 signoff/vassist_sram.toml.  Its CPU time counts to the run's budget as
 measured (section 8 of the README).
+
+15. Break before make 2.5 ps short on the drawn line drivers
+------------------------------------------------------------
+
+Run: control_driver bench at ff_1v95_85C, `signoff sim` of
+signoff/control_driver.toml on the first drawn line drivers, extracted,
+with the 16 extracted columns on the lines.
+
+Cause: eq_b's fall is gated by pc, but pc_b comes one inverter after pc.
+With the drawn drivers' wiring, pc_b reached 20% of VDD 2.5 ps after eq_b
+had fallen past 80%, so the equalizer and the foot of the precharger
+conducted together for a moment at the fast corner.
+
+Fix: the pc_b pull-down PC_B_N widened from 0.55 to 0.84 um.  The least
+gap is then 0.044 ns at ff, 0.088 ns at tt and 0.365 ns at ss.
+
+16. Latch-up rule across the tiled columns
+------------------------------------------
+
+Run: Magic's full DRC of the first assembled macro, 16 columns at the
+1.84 um pitch.
+
+Cause: each column passed alone, but tiled 16 wide the n-wells of the
+write driver's and the sense amplifier's PMOS rows join across every
+column, and the NMOS rows between them had their only substrate taps
+round the wells' far ends.  Magic's latch-up rule LU.2 failed 37 times in
+the middle columns.  Where two sense amplifiers abut, the KLayout deck also
+found n+ implant slivers (nsdm.2 width, then nsdm.1 spacing), which Magic
+does not check.
+
+Fix: every column carries its own substrate taps.  write_driver_cs has a
+p-tap between its two pull-down legs and sense_amp one beside its tail,
+each tied to the row's vss bar, without moving any pin or line.  sense_amp
+also carries an n+ implant band across its whole pitch (a mask hint, 0.38
+um tall), so that abutting amplifiers meet edge to edge, because the
+0.27 um diffusion spacing always leaves a 0.02 um implant gap.  Magic drops
+mask hints when it reads a GDS back, so the scripts that read the column
+set `gds maskhints yes` first.  The 16 columns then tile at the 1.84 um
+pitch with no LU.2 or implant error.
+
+17. Line driver pins against the decoder's rail
+-----------------------------------------------
+
+Run: Magic's DRC and LVS of the first assembled macro.
+
+Cause: the line drivers brought pc, eq_b and pc_b to their top edge on
+met2 at x -3.41, -2.72 and -2.03, where the decoder's met2 vdd rail starts
+(x -3.25 to -2.0 from y = 0).  eq_b and pc_b touched it and pc came within
+0.13 um.  The drivers' top wells also ended 0.935 um below the decoder's,
+under the 1.27 um well spacing.
+
+Fix: the three tracks stop on via2 landings at y -0.6, -1.3 and -2.0,
+where the macro's met3 climbs begin, at least 0.375 um from the decoder's
+rail, and the top row's wells run up to y = 0, where the decoder's well
+begins.
