@@ -10,7 +10,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice)
 
-.PHONY: all build netlist cosim stimulus layout plots macro crossings test unit signoff clean model
+.PHONY: all build netlist cosim stimulus leaves layout plots macro crossings test unit signoff clean model
 
 all: macro
 
@@ -125,10 +125,14 @@ $(STIMULUS)/%.spice: benches/stimulus.tcl
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
-layout: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds \
+# The leaves are what the benches simulate.  A fault on a leaf builds only
+# these, because a leaf drawn out of pitch can't be assembled.
+leaves: $(LAYOUT)/bitcell.gds $(LAYOUT)/cell_array.gds \
         $(LAYOUT)/column.gds $(LAYOUT)/column_ref.gds \
         $(LAYOUT)/row_decoder.gds $(LAYOUT)/control_driver.gds \
         $(LAYOUT)/control_driver_ref.gds
+
+layout: leaves
 
 $(LAYOUT)/cell_array.gds: $(LAYOUT)/bitcell.gds
 $(LAYOUT)/column.gds: $(LAYOUT)/cell_array.gds $(LAYOUT)/precharge_cs.gds \

@@ -17,8 +17,11 @@ column_mc bench: every cell written to its inverse and read, with mismatch
 .param vdd=1.4
 
 * No probe current is integrated here, so the trapezoidal rule serves, and
-* quiet phases stride up to 1 ns.
+* quiet phases stride up to 1 ns.  KLU takes a third off the CPU time of a
+* sample on the extracted decoder and line drivers, with the same figures
+* in a nominal run at snfp_1v40_m40C.
 .option method=trap
+.option klu
 .tran 100p {stop_time} 0 1n
 
 .control
