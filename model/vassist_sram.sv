@@ -31,7 +31,7 @@ module vassist_sram_model (
     // The model bench writes one parameter file a corner from its block runs
     // and defines VASSIST_SRAM_PARAMS.  The defaults below are the file that
     // `signoff sim signoff/vassist_sram.toml model --corner tt_1v80_25C`
-    // wrote (extracted column, schematic decoder and line drivers, the kit's
+    // wrote (the column, decoder and line drivers extracted, the kit's
     // combined models), to four digits.  HIGH_DROOP_V is negative because
     // the cell's high node lifts the other bitline above half VDD.
 
@@ -39,23 +39,23 @@ module vassist_sram_model (
     `include "vassist_sram_params.svh"
 `else
     localparam real CORNER_VDD_V      = 1.8;
-    localparam real WORDLINE_RISE_NS  = 0.6817;
-    localparam real WORDLINE_FALL_NS  = 0.4205;
-    localparam real CELL_CURRENT_UA   = 80.93;
-    localparam real BITLINE_FF        = 27.0;
-    localparam real HIGH_DROOP_V      = -0.1084;
-    localparam real LOW_FLOOR_V       = -0.01324;
-    localparam real SENSE_NS          = 0.8695;
-    localparam real SENSE_DV_V        = 1.022;
-    localparam real SENSE_CM_V        = 0.4976;
-    localparam real SENSE_TAU_NS      = 0.6672;
-    localparam real SENSE_CM_NS_PER_V = -0.735;
-    localparam real SENSE_DV_MIN_V    = 0.5108;
+    localparam real WORDLINE_RISE_NS  = 0.9295;
+    localparam real WORDLINE_FALL_NS  = 0.6239;
+    localparam real CELL_CURRENT_UA   = 80.86;
+    localparam real BITLINE_FF        = 26.99;
+    localparam real HIGH_DROOP_V      = -0.1083;
+    localparam real LOW_FLOOR_V       = -0.01323;
+    localparam real SENSE_NS          = 0.8587;
+    localparam real SENSE_DV_V        = 1.021;
+    localparam real SENSE_CM_V        = 0.4975;
+    localparam real SENSE_TAU_NS      = 1.012;
+    localparam real SENSE_CM_NS_PER_V = -0.4611;
+    localparam real SENSE_DV_MIN_V    = 0.5107;
     localparam real SENSE_CM_STEP_V   = 0.18;
-    localparam real WRITE_NS          = 0.1377;
-    localparam real WRITE_FJ          = 103.0;
-    localparam real READ_FJ           = 138.7;
-    localparam real VMIN_V            = 1.1;
+    localparam real WRITE_NS          = 0.1054;
+    localparam real WRITE_FJ          = 107.5;
+    localparam real READ_FJ           = 151.6;
+    localparam real VMIN_V            = 1.15;
 `endif
 
     localparam int  COLUMNS = 16;
