@@ -16,14 +16,11 @@ transistors, so no passive corner crosses a transistor corner.
 
 `make crossings` (benches/crossings.tcl) ran the column, sense_amp and
 precharge benches with `signoff sim ... --corner NAME --at vdd=V --at
-temp=T` (the kit's combined models, extracted columns, line drivers and
-decoder from their schematics) on commit b098cf9, outside CI, after the
-sense amplifier was re-sized and redrawn, the precharger latch was given
-its dummy-row trigger and the column bench's steps were held to 0.2 ns
-(doc/failures.rst, entry 13).  Its summary is build/crossings/summary.txt.
-The figures are those that the benches'
-rows judge: access_ns (at most 8 ns), read_errors, column_flips and
-mid_rail_nodes (none), latch_after_wordline_ns (at least 0.1 ns),
+temp=T` (the kit's combined models, every leaf extracted: both columns, the
+row decoder and the line drivers) on commit 1014497, outside CI.  Its
+summary is build/crossings/summary.txt.  The figures are those that the
+benches' rows judge: access_ns (at most 8 ns), read_errors, column_flips
+and mid_rail_nodes (none), latch_after_wordline_ns (at least 0.1 ns),
 decision_ns (at most 1 ns) and restore_ns (at most 4 ns).
 
 2. Results
@@ -47,17 +44,17 @@ shows.
    * - ss
      - 1.4 V
      - 85 C
-     - 6.45
-     - 0.34
+     - 6.37
+     - 0.59
      - 0.63
-     - 2.10
+     - 2.11
      - 0, 0, 0
      - pass
    * - ff
      - 1.4 V
      - 85 C
-     - 5.40
-     - 0.24
+     - 5.12
+     - 0.47
      - 0.36
      - 1.28
      - 0, 0, 0
@@ -65,8 +62,8 @@ shows.
    * - ff
      - 1.95 V
      - -40 C
-     - 5.02
-     - 0.12
+     - 4.86
+     - 0.22
      - 0.20
      - 0.85
      - 0, 0, 0
@@ -74,34 +71,35 @@ shows.
    * - slow NMOS, fast PMOS
      - 1.95 V
      - -40 C
-     - 5.24
-     - 0.13
+     - 5.01
+     - 0.22
      - 0.25
-     - 0.86
+     - 0.87
      - 0, 0, 0
      - pass
    * - fast NMOS, slow PMOS
      - 1.95 V
      - 85 C
-     - 5.05
-     - 0.18
+     - 4.84
+     - 0.33
      - 0.27
-     - 1.16
+     - 1.17
      - 0, 0, 0
      - pass
    * - tt
      - 1.4 V
      - -40 C
-     - 6.21
-     - 0.28
+     - 6.32
+     - 0.49
      - 0.52
      - 2.06
      - 0, 0, 0
      - pass
 
-The narrowest margin is the latch against the wordline at the fast process,
-1.95 V and -40 C (0.12 ns against 0.1 ns).  The dummy row of control_driver
-follows the decoder's path, so the margin no longer grows with a fixed
-delay at the slow corners (0.34 ns at ss, 1.4 V and 85 C, against 0.52 ns
-with the four inverters), and it is thinnest where the decoder's last stage is strongest.
-The mismatch rows were not run at the crossings.
+The narrowest margin is the latch against the wordline at 1.95 V and
+-40 C: 0.215 ns at slow NMOS with fast PMOS and 0.218 ns at the fast
+process, against 0.1 ns.  With the decoder and the line drivers from their
+schematics it was 0.13 and 0.12 ns there (commit b098cf9).
+The dummy row of control_driver carries wiring like the drawn decoder's
+path, so it now tracks the wordline's fall with more to spare.  The
+mismatch rows were not run at the crossings.

@@ -34,28 +34,31 @@ it in every column bench.
                pc pc_b eq_b cs_o cs_b sae_o   NAND-NOR 4:16   16 bitcells, precharge_cs,
                      +------------------------------------->  write_driver_cs, sense_amp
 
-The column and the reference column are drawn and extracted.  The row
-decoder and the line drivers are simulated from their xschem schematics.
+Every block is drawn: the column, the row decoder and the line drivers
+are assembled into one macro with its LEF, and the reference column and
+its line drivers are drawn for the energy comparison.  Every figure below
+comes from the blocks' extracted netlists, capacitance only.
 
 2. Pins
 -------
 
 The macro's pins are listed in the following table.  Every input is a CMOS
-level on VDD.
+level on VDD.  The pins lie on metal at the macro's edge, as the LEF
+(build/layout/macro.lef, written by `make layout`) gives them.
 
 .. csv-table::
-   :header: Pin, Direction, Function
+   :header: Pin, Direction, Layer and edge, Function
 
-   "a[3:0]", input, "word address, held from cycle 0 to the end of the access"
-   "din[15:0]", input, "write data, held through the wordline cycle of a write"
-   "dout[15:0]", output, "read data, held by each column's latch until the next read"
-   eq, input, "equalize the bitline pairs (cycles 1 and 2)"
-   wl_en, input, "wordline enable (cycle 3)"
-   cs, input, "write enable, cell-supply switch (cycle 3 of a write)"
-   sae, input, "sense enable (cycle 4 of a read)"
-   pre, input, "precharge (cycles 5 to 7, and in reset and idle)"
-   vdd, supply, "1.4 V to 1.95 V"
-   vss, supply, ground
+   "a[3:0]", input, "met1, left", "word address, held from cycle 0 to the end of the access"
+   "din[15:0]", input, "met2, bottom", "write data, held through the wordline cycle of a write"
+   "dout[15:0]", output, "met2, bottom", "read data, held by each column's latch until the next read"
+   eq, input, "met2, bottom", "equalize the bitline pairs (cycles 1 and 2)"
+   wl_en, input, "met2, bottom", "wordline enable (cycle 3)"
+   cs, input, "met2, bottom", "write enable, cell-supply switch (cycle 3 of a write)"
+   sae, input, "met2, bottom", "sense enable (cycle 4 of a read)"
+   pre, input, "met2, bottom", "precharge (cycles 5 to 7, and in reset and idle)"
+   vdd, supply, "met4, spine right of the array", "1.4 V to 1.95 V"
+   vss, supply, "met4, spine right of the array", ground
 
 3. Access cycle and timing
 --------------------------
@@ -79,24 +82,24 @@ captured from dout at the edge that ends cycle 5.
 Access time runs from the wordline rising through half VDD to dout crossing
 half VDD towards its new value, the worse of both polarities.  The following
 table gives it for the drawn column at each corner, from the column bench of
-the sign-off run of commit 2f973a9 (extracted columns, decoder and line
-drivers from their schematics), with the read after 200 ns of idle and the
-time by which the precharger latch follows the wordline's fall.
+the sign-off run of commit 1014497 (every leaf extracted), with the read
+after 200 ns of idle and the time by which the precharger latch follows the
+wordline's fall.
 
 .. csv-table::
    :header: Corner, Assisted column (ns), After idle (ns), Reference column (ns), Latch after wordline (ns)
 
-   "tt, 1.8 V, 25 C", 5.17, 5.18, 4.97, 0.174
-   "ss, 1.4 V, -40 C", 6.94, 6.97, 4.98, 0.339
-   "ff, 1.95 V, 85 C", 5.02, 5.03, 4.96, 0.141
-   "slow NMOS, fast PMOS, 1.4 V, -40 C", 6.24, 6.28, 5.00, 0.239
-   "fast NMOS, slow PMOS, 1.4 V, 85 C", 5.40, 5.42, 4.99, 0.313
+   "tt, 1.8 V, 25 C", 4.93, 4.93, 4.73, 0.318
+   "ss, 1.4 V, -40 C", 6.99, 7.02, 4.25, 0.492
+   "ff, 1.95 V, 85 C", 4.87, 4.87, 4.81, 0.270
+   "slow NMOS, fast PMOS, 1.4 V, -40 C", 6.40, 6.41, 4.52, 0.403
+   "fast NMOS, slow PMOS, 1.4 V, 85 C", 5.00, 5.02, 4.61, 0.568
 
 The assisted column is slower than the reference because its sense
 amplifier waits for the precharger latch, which fires only once a dummy
 row in the line drivers, driven and loaded like a third of a wordline, has
 risen and fallen again, so that a sense enable can never write the cell.
-The margin against 8 ns at the slow corner is 1.06 ns.  Figure
+The margin against 8 ns at the slow corner is 1.01 ns.  Figure
 doc/plots/waves.png shows two writes and three reads of the column bench at
 ss, 1.4 V and -40 C (wordlines, bitlines, CVDD, sense enable and dout).
 
@@ -107,9 +110,9 @@ ss, 1.4 V and -40 C (wordlines, bitlines, CVDD, sense enable and dout).
 
 The following table gives every row of the specification with its limit,
 its worst figure over its corners and the margin.  All figures are from the
-sign-off run of commit 2f973a9 (`.ci/run` on a clean clone).  "Extracted"
-means both columns from their layouts, capacitance only, with the decoder
-and line drivers from their schematics.
+sign-off run of commit 1014497 (`.ci/run` on a clean clone).  "Extracted"
+means every drawn leaf from its layout, capacitance only: both columns, the
+row decoder and the line drivers.
 
 .. csv-table::
    :header: Row, Limit, Worst figure, Margin, Worst corner, Bench, Source
@@ -117,18 +120,21 @@ and line drivers from their schematics.
    "pattern, typical alone", 0 words, 0, met, tt_1v80_25C, macro, extracted
    "pattern, every corner", 0 words, 0, met, all five, macro, extracted
    "pattern at 1.3 V, 0 C and 70 C (stretch)", 0 words, 0, met, ss_1v40_m40C, macro, extracted
-   access time, at most 8 ns, 6.94 ns, 1.06 ns, ss_1v40_m40C, column, extracted
-   write energy ratio, at most 0.70, 0.830, "-0.130, unmet, recorded out of reach", tt_1v80_25C, energy, extracted
-   read energy (reported), none, 139.2 fJ, , tt_1v80_25C, energy, extracted
-   read energy ratio (reported), none, 0.926, , tt_1v80_25C, energy, extracted
-   macro power, at most 150 uW, 54.2 uW, 95.8 uW, tt_1v80_25C, power, extracted
+   "pattern on the flat extracted macro", 0 words, 0, met, "tt, ss, ff", macro (signoff/macro.toml), extracted macro
+   access time, at most 8 ns, 6.99 ns, 1.01 ns, ss_1v40_m40C, column, extracted
+   write energy ratio, at most 0.70, 0.855, "-0.155, unmet, recorded out of reach", tt_1v80_25C, energy, extracted
+   read energy (reported), none, 152.2 fJ, , tt_1v80_25C, energy, extracted
+   read energy ratio (reported), none, 1.002, , tt_1v80_25C, energy, extracted
+   macro power, at most 150 uW, 64.2 uW, 85.8 uW, tt_1v80_25C, power, extracted
    read flips (30 samples), 0 cells, 0, met, fnsp_1v40_85C, column_mc, extracted
-   write time (30 samples), at most 3 ns, 0.498 ns, 2.50 ns, snfp_1v40_m40C, column_mc, extracted
+   write time (30 samples), at most 3 ns, 0.425 ns (samples 0.294 to 0.425), 2.57 ns, snfp_1v40_m40C, column_mc, extracted
    unselected flips (60 samples), 0 cells, 0, met, both skews, column_mc, extracted
-   sense margin (60 samples), at least 100 mV, 661 mV, 561 mV, snfp_1v40_m40C, column_mc, extracted
+   sense margin (60 samples), at least 100 mV, 661 mV (samples 661 to 745), 561 mV, snfp_1v40_m40C, column_mc, extracted
    wrong reads (60 samples), 0 reads, 0, met, both skews, column_mc, extracted
-   model access time against transistors, at most 15%, 1.67%, 13.3%, ss_1v40_m40C, model, model against extracted column
-   "model sense enable to dout (project row)", at most 15%, 3.34%, 11.7%, ss_1v40_m40C, model, model against extracted column
+   model access time against transistors, at most 15%, 1.30%, 13.7%, snfp_1v40_m40C, model, model against extracted leaves
+   "model sense enable to dout (project row)", at most 15%, 4.64%, 10.4%, ff_1v95_85C, model, model against extracted leaves
+   "wordline rise, decoder alone", at most 1.5 ns, 1.229 ns, 0.271 ns, ss_1v40_m40C, row_decoder, extracted decoder
+   "break before make, line drivers alone", at least 0 ns, 0.046 ns, 0.046 ns, ff_1v95_85C, control_driver, extracted drivers
 
 Macro power is the supply power with alternating reads and writes every
 40 ns at tt, 1.8 V and 25 C, sequencer excluded, with every word holding
@@ -140,33 +146,35 @@ data.
 Write energy is VDD times the charge that one write draws from the column's
 vdd pin, plus what the line drivers of the column's control lines draw from
 the supply (the column's sixteenth share of each line), averaged over 16
-flipping writes at tt, 1.8 V and 25 C.  Both columns are charged alike.
-The wordline and din energies are the same for both columns and are left
-out.  The following table gives the breakdown from the energy bench of the
-sign-off run of commit 2f973a9 (extracted).
+flipping writes at tt, 1.8 V and 25 C.  Both columns are charged alike, and
+both columns' line drivers are drawn and extracted.  The wordline and din
+energies are the same for both columns and are left out.  The following
+table gives the breakdown from the energy bench of the sign-off run of
+commit 1014497.
 
 .. csv-table::
    :header: "Part, fJ a write", Assisted column, Reference column
 
-   bitline restore, 16.5, 75.9
-   write driver and CVDD, 60.4, 19.8
-   cell flip, -0.1, 10.8
-   data inverter, 5.3, 6.9
+   bitline restore, 15.9, 75.8
+   write driver and CVDD, 58.0, 18.4
+   cell flip, 0.1, 10.9
+   data inverter, 5.3, 7.0
    sense amplifier, 0.1, 0.3
-   "control lines (pc, pc_b, eq_b, cs_o, cs_b, sae)", 29.5, 21.1
-   total, 111.8, 134.7
+   "control lines (pc, pc_b, eq_b, cs_o, cs_b, sae)", 36.8, 23.6
+   total, 116.2, 135.9
 
 .. image:: plots/energy.png
 
-The ratio is 0.830 against the limit of 0.70, so the row is unmet, and it
-is recorded as out of reach.  The charge-sharing write saves 59.4 fJ of
+The ratio is 0.855 against the limit of 0.70, so the row is unmet, and it
+is recorded as out of reach.  The charge-sharing write saves 59.9 fJ of
 bitline restore and 10.8 fJ of cell flip, but its write driver takes
-40.6 fJ more, because CVDD is recharged through PS after being shared onto
-the rising bitline, and its extra control lines take 8.5 fJ more.  On the
-vdd pins alone the ratio is 0.724.  The best figure was 0.827, in the
-sign-off run of commit 8291e4a; the smaller sense amplifier of this run
-unloads both columns' bitlines, and the reference column, which restores a
-full bitline, gains about twice as much.
+39.6 fJ more, because CVDD is recharged through PS after being shared onto
+the rising bitline, and its control lines take 13.2 fJ more.  On the vdd
+pins alone the ratio is 0.706.  The best figure was 0.827, with the line
+drivers from their schematics (sign-off run of commit 8291e4a).  The drawn
+drivers add 7.3 fJ to the assisted column's lines and 2.6 fJ to the
+reference's, because the assisted column has two more lines and the dummy
+row on the pc supply.
 
 With an ideal core and every line at its rising charge the ratio would
 still be 102.3 / 134.6 = 0.76 (sign-off run of commit 8291e4a): the half
@@ -175,8 +183,8 @@ bitline restore that charge sharing saves, 39 fJ, stands against about
 and the column's two extra lines (pc_b and eq_b).  Seven recorded attempts
 (doc/attempts) did not close the gap for a 16-cell bitline.
 
-Read energy over 16 reads of a checkerboard is 139.2 fJ a column against
-150.3 fJ for the reference column (ratio 0.926).  The following table
+Read energy over 16 reads of a checkerboard is 152.2 fJ a column against
+151.9 fJ for the reference column (ratio 1.002).  The following table
 gives the read breakdown of the same run, with the sense amplifier split
 into its decision while sae is high and the precharge of its internal
 nodes after sae falls.
@@ -184,14 +192,21 @@ nodes after sae falls.
 .. csv-table::
    :header: "Part, fJ a read", Assisted column, Reference column
 
-   bitline restore, 40.3, 77.1
-   write driver pin, 8.2, 0.0
-   "sense amplifier, decision", 32.3, 32.5
-   "sense amplifier, precharge", 24.8, 22.0
-   "line pc (and pc_b), with the dummy row", 19.1, 9.0
-   line eq_b, 4.7,
-   "line sae (decision 5.2, precharge 4.6)", 9.8, 9.8
-   total, 139.2, 150.3
+   bitline restore, 40.4, 76.6
+   write driver pin, 8.4, 0.0
+   "sense amplifier, decision", 32.8, 33.1
+   "sense amplifier, precharge", 24.7, 21.9
+   "line pc (and pc_b), with the dummy row", 29.0, 10.1
+   line eq_b, 6.5,
+   "line sae (decision 5.5, precharge 4.9)", 10.4, 10.4
+   total, 152.2, 151.9
+
+The half-VDD pair saves 36.2 fJ of bitline restore in a read, but the
+dummy row that triggers the precharger latch, with its drawn wiring, and
+the extra eq_b line take it back: the pc supply draws 29.0 fJ a column in
+a read against 12.4 fJ in a write.  With the line drivers from their
+schematics the read was 139.2 fJ (ratio 0.926, sign-off run of commit
+2f973a9).
 
 The amplifier's inputs are nfet_01v8_lvt at 0.84/0.5 um in two fingers,
 with its tail, latch, output resets, SR latch and output inverter at
@@ -205,22 +220,23 @@ at L 0.25 um and 1.57 uA at L 0.5 um (devices bench).
 -----------
 
 The column_mc bench draws 30 fixed-seed mismatch samples at each skewed
-corner (1.4 V), every device's mismatch drawn including the sense
-amplifier's, writes every cell to its inverse and reads it back, after 16
-writes that set the starting checkerboard.  The following table gives the
-range over the samples of the sign-off run of commit 2f973a9 (extracted).
+corner (1.4 V), every transistor's mismatch drawn, the sense amplifier's
+and the drawn decoder's and line drivers' included, writes every cell to
+its inverse and reads it back, after 16 writes that set the starting
+checkerboard.  The following table gives the range over the samples of
+the sign-off run of commit 1014497 (extracted).
 
 .. csv-table::
    :header: Figure, slow NMOS fast PMOS -40 C, fast NMOS slow PMOS 85 C
 
-   write time (ns), 0.326 to 0.498, 0.210 to 0.274 (judged at the other skew)
-   sense margin (mV), 661 to 670, 678 to 744
+   write time (ns), 0.294 to 0.425, 0.194 to 0.247 (judged at the other skew)
+   sense margin (mV), 661 to 669, 693 to 745
    read flips, judged at the other skew, 0
    unselected flips, 0, 0
    wrong reads, 0, 0
-   lowest CVDD in a write (V), 1.081, 1.082
+   lowest CVDD in a write (V), 1.110, 1.096
 
-The reference column read every sample correctly, with at least 1359 mV
+The reference column read every sample correctly, with at least 1355 mV
 of bitline differential, and none of its cells flipped.
 
 7. Minimum supply
@@ -229,21 +245,24 @@ of bitline differential, and none of its cells flipped.
 The model bench searches, at each corner's process and temperature, the
 lowest supply in 50 mV steps down from 1.4 V at which the drawn column
 writes and reads both polarities (short transistor runs of the extracted
-column).  The following table gives the result of the sign-off run of
-commit 2f973a9.  The figure feeds the model, whose output goes unknown
+leaves).  The following table gives the result of the sign-off run of
+commit 1014497.  The figure feeds the model, whose output goes unknown
 below it.
 
 .. csv-table::
    :header: Corner, Minimum supply (V)
 
-   "tt, 25 C", 1.10
-   "ss, -40 C", 1.25
-   "ff, 85 C", 0.90
-   "slow NMOS, fast PMOS, -40 C", 1.15
+   "tt, 25 C", 1.15
+   "ss, -40 C", 1.35
+   "ff, 85 C", 1.00
+   "slow NMOS, fast PMOS, -40 C", 1.20
    "fast NMOS, slow PMOS, 85 C", 1.05
 
-The slow corner's 1.25 V lies below the stretch row's 1.3 V, whose
-pattern passes at 0 C and 70 C on the whole macro.
+With the decoder and the line drivers from their schematics the slow
+corner's minimum was 1.25 V (sign-off run of commit 2f973a9).  The drawn
+blocks' wiring slows the wordline and the dummy row, and at ss and -40 C
+the search now stops 50 mV under the specified 1.4 V.  The stretch row's
+pattern passes at 1.3 V at 0 C and 70 C on the whole macro.
 
 .. image:: plots/model.png
 
@@ -252,30 +271,46 @@ pattern passes at 0 C and 70 C on the whole macro.
 
 The block benches were run once outside CI where the supply and
 temperature ranges cross beyond the five corners (doc/crossings.rst, on
-commit b098cf9).  Every case passed.  The narrowest margin was the
-precharger latch against the falling wordline at ff, 1.95 V and -40 C
-(0.12 ns against 0.1 ns).  The design holds no resistor or capacitor of
-the kit.
+commit 1014497, every leaf extracted).  Every case passed.  The narrowest
+margin was the precharger latch against the falling wordline at 1.95 V and
+-40 C (0.215 ns at slow NMOS with fast PMOS, against 0.1 ns).  The design
+holds no resistor or capacitor of the kit.
 
 9. Layout and area
 ------------------
 
-Both columns are drawn at a pitch of 1.84 um by one short Magic script
-each, over a shared cell array of bitcells mirrored in pairs.  The
-following table gives the areas printed by the sign-off run of commit
-2f973a9.  The bounding box of each is 2.51 um wide, because the n-wells
-reach past the pitch and overlap the neighbour's in the array.
+The macro is 45.30 um wide and 85.54 um tall, 3875.0 um2 or 15.14 um2 a
+bit.  The 16 columns stand at a pitch of 1.84 um, each with its write
+driver and sense amplifier below the cell array and its precharger above
+it.  The row decoder lies left of the array, one NOR3, predriver and
+wordline driver in each 3.24 um cell row, and the line drivers lie below
+it, beside the column periphery.  pc, pc_b and eq_b climb over the decoder
+on met3 to the precharger's lines, and vdd and vss run on met3 straps
+across the array and on two met4 spines right of it.  Each block is one
+short Magic script, and the columns share one array of bitcells mirrored
+in pairs.  The following table gives the drawn blocks with the areas and
+checks printed by the sign-off run of commit 1014497.
 
 .. csv-table::
-   :header: Column, Bounding box (um), Area (um2), Area per bit (um2), DRC, LVS
+   :header: Block, Size (um), Area (um2), DRC, LVS
 
-   column, 2.51 by 85.54, 214.71, 13.42, 0 errors (KLayout deck and Magic), match
-   column_ref, 2.51 by 81.54, 204.67, 12.79, 0 errors (KLayout deck and Magic), match
+   column, 2.51 by 85.54, "214.71, 13.42 a bit", 0 errors (KLayout deck and Magic), match
+   row decoder, 8.70 by 52.37, 455.62, 0 errors (KLayout deck and Magic), match
+   line drivers, 12.09 by 27.02, 326.5, 0 errors (KLayout deck and Magic), match
+   macro, 45.30 by 85.54, "3875.0, 15.14 a bit", 0 errors (KLayout deck and Magic), "match, flat"
+   reference column, 2.51 by 81.54, "204.67, 12.79 a bit", 0 errors (KLayout deck and Magic), match
+   reference line drivers, 7.26 by 17.78, 128.96, 0 errors (KLayout deck and Magic), match
 
-Figure doc/plots/column.png shows the assisted column whole, in three
+The column bounding boxes are 2.51 um wide because the n-wells reach past
+the pitch and overlap the neighbour's in the array.  Figure
+doc/plots/macro.png shows the whole macro and doc/plots/macro_corner.png
+the corner where the decoder, the line drivers and the first columns
+meet.  doc/plots/column.png shows the assisted column whole, in three
 strips, and doc/plots/column_cells.png and doc/plots/column_periphery.png
 show two mirrored cells and the periphery up close (the reference column's
 views are column_ref*.png).
+
+.. image:: plots/macro.png
 
 .. image:: plots/column.png
 
@@ -298,35 +333,37 @@ one write and one read for the energies, the minimum-supply search), runs
 the model in both simulators, and compares it with a separate read run of
 the drawn column's transistors, which supplies no parameter.  The
 following table gives the parameters and the comparison from the sign-off
-run of commit 2f973a9.
+run of commit 1014497 (every leaf extracted).
 
 .. csv-table::
    :header: Parameter, tt 1.8 V 25 C, ss 1.4 V -40 C, ff 1.95 V 85 C, snfp 1.4 V -40 C, fnsp 1.4 V 85 C
 
-   wordline rise (ns), 0.682, 1.633, 0.533, 1.251, 1.040
-   wordline fall (ns), 0.421, 0.969, 0.329, 0.716, 0.646
-   cell read current (uA), 80.9, 37.8, 100.1, 36.6, 52.3
+   wordline rise (ns), 0.930, 2.411, 0.686, 1.753, 1.441
+   wordline fall (ns), 0.624, 1.640, 0.461, 1.137, 0.974
+   cell read current (uA), 80.9, 37.8, 100.0, 36.7, 52.2
    bitline capacitance (fF), 27.0, 27.4, 26.6, 27.4, 26.7
-   sense enable to dout at the read pair (ns), 0.869, 3.665, 0.558, 2.557, 1.462
-   sense time constant (ns), 0.667, 1.681, 0.270, 0.695, 1.370
-   write completion (ns), 0.138, 0.286, 0.118, 0.296, 0.176
-   write energy a column (fJ), 103.0, 58.3, 138.6, 60.5, 59.0
-   read energy a column (fJ), 138.7, 78.2, 185.0, 80.9, 82.5
-   minimum supply (V), 1.10, 1.25, 0.90, 1.15, 1.05
-   "access time, model (ns)", 5.187, 7.032, 5.025, 6.306, 5.422
-   "access time, transistors (ns)", 5.175, 6.917, 5.022, 6.255, 5.401
-   access time error (%), 0.236, 1.668, 0.062, 0.815, 0.391
-   "sense enable to dout, transistors (ns)", 0.847, 3.547, 0.546, 2.494, 1.435
-   sense enable to dout error (%), 2.585, 3.335, 2.160, 2.510, 1.903
+   sense enable to dout at the read pair (ns), 0.859, 4.413, 0.575, 3.190, 1.463
+   sense time constant (ns), 1.012, 1.809, 0.230, 0.886, 1.911
+   write completion (ns), 0.105, 0.228, 0.090, 0.205, 0.139
+   write energy a column (fJ), 107.5, 61.1, 144.2, 62.2, 62.1
+   read energy a column (fJ), 151.6, 85.3, 200.2, 88.3, 90.1
+   minimum supply (V), 1.15, 1.35, 1.00, 1.20, 1.05
+   "access time, model (ns)", 4.930, 7.002, 4.889, 6.437, 5.022
+   "access time, transistors (ns)", 4.925, 7.000, 4.865, 6.354, 4.997
+   access time error (%), 0.110, 0.034, 0.483, 1.303, 0.490
+   "sense enable to dout, transistors (ns)", 0.848, 4.402, 0.550, 3.103, 1.436
+   sense enable to dout error (%), 1.297, 0.250, 4.641, 2.800, 1.866
 
-The rows model_agreement and model_sae_to_dout allow 15%.  The model's
-energies come from one flipping write and one read of one word, so they
-differ from the energy bench's average over 16 (103.0 against 111.8 fJ for
-a write at tt).  With PS drawn ten times wide the model's write energy
-at tt rose from 103.0 to 159.7 fJ (one model bench run on a patched copy,
-outside the sign-off run).  At the slow corner the sense time counts from
-sense enable, which rises while the wordline is still on, and includes
-the wait for the precharger latch.
+The rows model_agreement and model_sae_to_dout allow 15%.  The wordline
+rise and fall count from the sequencer's wl_en through the line drivers
+and the decoder.  The model's energies come from one flipping write and
+one read of one word, so they differ from the energy bench's average over
+16 (107.5 against 116.2 fJ for a write at tt).  With PS drawn ten times
+wide the model's write energy at tt rose from 103.0 to 159.7 fJ (one model
+bench run on a patched copy of commit b098cf9, outside the sign-off run).
+At the slow corner the sense time counts from sense enable, which rises
+while the wordline is still on, and includes the wait for the precharger
+latch.
 
 11. Sequencer
 -------------
@@ -367,15 +404,16 @@ moves only after a sense enable that the sequencer launches.
 
 Each planted fault is a patch in tests/faults, applied by the sign-off run
 to a copy of the project.  The following table gives what caught each in
-the sign-off run of commit 2f973a9.
+the sign-off run of commit 1014497.
 
 .. csv-table::
    :header: Fault, Caught by, Figure with the fault
 
    equalizer left open, access time (column bench at ss), no valid output
-   PS drawn 4.2 um wide, write energy of the assisted column (at most 125 fJ), 168.7 fJ
+   PS drawn 4.2 um wide, write energy of the assisted column (at most 125 fJ), 151.9 fJ
    one bitline via left out, LVS of the drawn column, bl and blb unmatched
    sense enable one cycle early, sequencer testbench, 1601 failed checks
+   wordline 5 left off the decoder, LVS of the flat macro, 982 nets in the layout against 981
 
 13. Known limits
 ----------------
@@ -389,7 +427,11 @@ because a read leaves the low bitline at ground.  The read flag that keeps
 the dummy row low in writes floats high for the 25 ns that pre is low in
 each access.  While VDD ramps through about 1 V the unselected wordlines
 rise to 80 mV at the slow corner.  eq must not rise while cs is high, which
-the sequencer never does.
+the sequencer never does.  With the drawn line drivers the assisted
+column's read costs as much as the reference's (section 5), and the
+minimum supply at ss and -40 C is 1.35 V (section 7).  Every drawn block is
+extracted with capacitance only, so no figure includes a wire's
+resistance.
 
 The plots are generated by doc/plots/plots.tcl and doc/plots/layout_png.py
 (`make plots`) from `signoff sim` runs of the column bench at ss and the

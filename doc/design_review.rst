@@ -240,7 +240,7 @@ stand open.
        gone.
      - column bench, rows latch_after_wordline and early_sense_flips at
        every corner, with the decoder and the line drivers extracted
-       (sign-off run of commit @@RUN@@)
+       (sign-off run of commit 1014497)
    * - R20
      - A break-before-make row at half VDD passes by construction.
      - Medium
@@ -249,7 +249,7 @@ stand open.
        line off past 80% and on past 20% of its swing.  The pc_b pull-down
        was widened for the fast corner (doc/failures.rst, entry 15).
      - signoff/control_driver.toml, row break_before_make at tt, ss and ff
-       (sign-off run of commit @@RUN@@)
+       (sign-off run of commit 1014497)
    * - R21
      - A wordline step a threshold below VDD stops under the pass gate's
        threshold.

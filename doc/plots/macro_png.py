@@ -153,7 +153,7 @@ for n in (0, len(columns) - 1):
 picture.pins(whole, 0.6)
 picture.scale_bar(whole.left, whole.bottom - 6, 10, 0.9)
 picture.legend(whole.left + 13, whole.bottom - 6, 0.9, shown)
-picture.save(f"{prefix}.png", 24)
+picture.save(f"{prefix}.png", 14)
 
 # ----------------------------------------------------------------------------
 # Corner where the decoder, the drivers and column 0 meet
@@ -165,4 +165,4 @@ picture = Picture(corner, shown)
 picture.pins(corner, 0.25)
 picture.scale_bar(corner.left, corner.bottom - 1, 2, 0.3)
 picture.legend(corner.left + 3, corner.bottom - 1, 0.3, shown)
-picture.save(f"{prefix}_corner.png", 60)
+picture.save(f"{prefix}_corner.png", 40)

@@ -8,13 +8,13 @@ vassist_sram is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for th
  clk 200 MHz -> sequencer (rtl/sequencer.sv, 8 cycles an access, d_cosim in the benches)
                   | eq wl_en sae cs pre      a[3:0]           din[15:0]        ^ dout[15:0]
                   v                           v                 v              |
-            control_driver --- wl_en_o --> row_decoder       column 0 .. column 15 (drawn)
+            control_driver --- wl_en_o --> row_decoder       column 0 .. column 15
             pc pc_b eq_b cs_o cs_b sae_o   NAND-NOR 4:16     16 bitcells on bl/blb and cvdd
                   |                        wl[15:0] -------> precharge_cs, write_driver_cs,
                   +----------------------------------------> sense_amp (StrongARM, SR latch)
 ```
 
-The leaf blocks are xschem schematics in `xschem/`, each size explained beside its device. The column (`spice/column.spice`), the reference column (`spice/column_ref.spice`), the array and the macro are hand-written SPICE over the leaves. Both columns are drawn by Magic Tcl scripts in `layout/`, and every bench simulates their extracted netlists. The row decoder and the line drivers stay schematic.
+The leaf blocks are xschem schematics in `xschem/`, each size explained beside its device. The column (`spice/column.spice`), the reference column (`spice/column_ref.spice`), the array and the macro are hand-written SPICE over the leaves. Every leaf of the macro is drawn by a short Magic Tcl script in `layout/`: both columns, the row decoder, the line drivers of both columns, and the macro itself, which `layout/macro.tcl` assembles with its LEF. Every bench simulates the drawn leaves from their extracted netlists (capacitance only), and signoff/macro.toml runs the pattern on the flat extracted macro.
 
 The following table lists the leaf blocks. Every block of a column has a supply pin of its own, so that the energy bench can split a column's energy; the array ties them together.
 
@@ -34,58 +34,58 @@ The precharger is also switched on while sae is high, so its cross-coupled pair 
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of section 8 (`.ci/run` on a clean clone of commit 2f973a9). The column benches (column, energy, column_mc) and the macro and power benches simulate both columns from their extracted layouts (capacitance only) with the row decoder and the line drivers from their schematics, which the sign-off tool reports as "on the schematic" because not every leaf is drawn. The block benches (sense_amp, precharge, devices) run schematics. The following table gives each row of the specification with its worst figure over its corners and the margin to its limit.
+Every figure below comes from the sign-off run of section 8 (`.ci/run` on a clean clone of commit 1014497). Every bench simulates the drawn leaves from their extracted layouts (capacitance only): both columns, the row decoder and the line drivers of both columns. The block benches (sense_amp, precharge, devices) run schematics, and signoff/macro.toml runs the pattern on the flat extracted macro (section 4). The following table gives each row of the specification with its worst figure over its corners and the margin to its limit.
 
 | Row | Limit | Worst figure | Margin | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 words | 0 | met | tt_1v80_25C | macro | extracted columns |
-| pattern | at most 0 words | 0 at all five corners | met | all | macro | extracted columns |
-| pattern_1v3 (stretch) | at most 0 words | 0 at 0 C and 70 C | met | ss_1v40_m40C at 1.3 V | macro | extracted columns |
-| access_time | at most 8 ns | 6.94 ns | 1.06 ns | ss_1v40_m40C | column | extracted columns |
-| write_energy_ratio | at most 0.70 | 0.830 | -0.130, unmet, recorded out of reach (section 3) | tt_1v80_25C | energy | extracted columns |
-| read_energy (reported) | no limit | 139.2 fJ | | tt_1v80_25C | energy | extracted columns |
-| read_energy_ratio (reported) | no limit | 0.926 | | tt_1v80_25C | energy | extracted columns |
-| power | at most 150 uW | 54.2 uW | 95.8 uW | tt_1v80_25C | power | extracted columns |
-| read_flips | at most 0 cells | 0 in 30 samples | met | fnsp_1v40_85C | column_mc | extracted columns |
-| write_time | at most 3 ns | 0.498 ns (samples 0.326 to 0.498) | 2.50 ns | snfp_1v40_m40C, sample 15 | column_mc | extracted columns |
-| unselected_flips | at most 0 cells | 0 in 60 samples | met | snfp_1v40_m40C, fnsp_1v40_85C | column_mc | extracted columns |
-| sense_margin | at least 100 mV | 661 mV (samples 661 to 744) | 561 mV | snfp_1v40_m40C, sample 16 | column_mc | extracted columns |
-| read_correct | at most 0 reads | 0 in 60 samples | met | snfp_1v40_m40C, fnsp_1v40_85C | column_mc | extracted columns |
-| model_agreement | at most 15% | 1.67% | 13.3% | ss_1v40_m40C | model | model against extracted column |
+| function_typical | at most 0 words | 0 | met | tt_1v80_25C | macro | extracted leaves |
+| pattern | at most 0 words | 0 at all five corners | met | all | macro | extracted leaves |
+| pattern_1v3 (stretch) | at most 0 words | 0 at 0 C and 70 C | met | ss_1v40_m40C at 1.3 V | macro | extracted leaves |
+| access_time | at most 8 ns | 6.99 ns | 1.01 ns | ss_1v40_m40C | column | extracted leaves |
+| write_energy_ratio | at most 0.70 | 0.855 | -0.155, unmet, recorded out of reach (section 3) | tt_1v80_25C | energy | extracted leaves |
+| read_energy (reported) | no limit | 152.2 fJ | | tt_1v80_25C | energy | extracted leaves |
+| read_energy_ratio (reported) | no limit | 1.002 | | tt_1v80_25C | energy | extracted leaves |
+| power | at most 150 uW | 64.2 uW | 85.8 uW | tt_1v80_25C | power | extracted leaves |
+| read_flips | at most 0 cells | 0 in 30 samples | met | fnsp_1v40_85C | column_mc | extracted leaves |
+| write_time | at most 3 ns | 0.425 ns (samples 0.294 to 0.425) | 2.57 ns | snfp_1v40_m40C | column_mc | extracted leaves |
+| unselected_flips | at most 0 cells | 0 in 60 samples | met | snfp_1v40_m40C, fnsp_1v40_85C | column_mc | extracted leaves |
+| sense_margin | at least 100 mV | 661 mV (samples 661 to 745) | 561 mV | snfp_1v40_m40C | column_mc | extracted leaves |
+| read_correct | at most 0 reads | 0 in 60 samples | met | snfp_1v40_m40C, fnsp_1v40_85C | column_mc | extracted leaves |
+| model_agreement | at most 15% | 1.30% | 13.7% | snfp_1v40_m40C | model | model against extracted leaves |
 | sequencer_bench | at most 0 failed checks | 0 (59176 checks, 307 reads compared) | met | one run | sequencer | Icarus, sequencer around the model |
 | sequencer_reset | at most 0 unknown outputs | 0 | met | one run | sequencer | Icarus |
 | flow_violations | at most 0 | 0 | met | one run | flow | OpenROAD, sky130_fd_sc_hd |
 | flow_setup_slack | at least 0 ns | 0.020 ns | 0.020 ns | ss_n40C_1v40 Liberty | flow | OpenROAD, 5% derate |
 | flow_hold_slack | at least 0 ns | 0.129 ns | 0.129 ns | ff_n40C_1v95 Liberty | flow | OpenROAD, 5% derate |
 
-The access time is the worse of both polarities after opposite data. The read after 200 ns of idle takes 6.97 ns at ss_1v40_m40C. The following table gives the access time at every corner.
+The access time is the worse of both polarities after opposite data. The read after 200 ns of idle takes 7.02 ns at ss_1v40_m40C. The following table gives the access time at every corner.
 
 | Corner | Assisted column (ns) | After idle (ns) | Reference column (ns) | latch_after_wordline (ns) |
 |---|---|---|---|---|
-| tt_1v80_25C | 5.17 | 5.18 | 4.97 | 0.174 |
-| ss_1v40_m40C | 6.94 | 6.97 | 4.98 | 0.339 |
-| ff_1v95_85C | 5.02 | 5.03 | 4.96 | 0.141 |
-| snfp_1v40_m40C | 6.24 | 6.28 | 5.00 | 0.239 |
-| fnsp_1v40_85C | 5.40 | 5.42 | 4.99 | 0.313 |
+| tt_1v80_25C | 4.93 | 4.93 | 4.73 | 0.318 |
+| ss_1v40_m40C | 6.99 | 7.02 | 4.25 | 0.492 |
+| ff_1v95_85C | 4.87 | 4.87 | 4.81 | 0.270 |
+| snfp_1v40_m40C | 6.40 | 6.41 | 4.52 | 0.403 |
+| fnsp_1v40_85C | 5.00 | 5.02 | 4.61 | 0.568 |
 
-The project's own rows, which hold the design's block figures and the review's repairs, are given in the following table.
+The precharger latch follows the wordline's fall by at least 0.270 ns with the decoder and the line drivers drawn, against 0.141 ns with both from their schematics (sign-off run of commit 2f973a9). The dummy row in the line drivers carries wiring like a wordline's, so it tracks the drawn decoder. With the decoder drawn and the line drivers still from their schematic, the latch fired 0.077 ns before the wordline's fall at ss (a trial outside the sign-off run), which is why the two blocks are signed off together.
+
+The project's own rows, which hold the design's block figures and the review's repairs, are given in the following table. The rows of the drawn blocks' own configurations are in section 4.
 
 | Row | Limit | Worst figure | Margin | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
-| column access_time (signoff/column.toml) | at most 8 ns | 6.94 ns (tt 5.17 ns, ff 5.02 ns) | 1.06 ns | ss_1v40_m40C | column | extracted column |
-| reference_read (signoff/column_ref.toml) | at most 0 reads | 0 | met | tt, ss, ff | column | extracted column |
-| model_sae_to_dout | at most 15% | 3.34% | 11.7% | ss_1v40_m40C | model | model against extracted column |
-| write_energy_column | at most 125 fJ | 111.8 fJ | 13.2 fJ | tt_1v80_25C | energy | extracted columns |
+| model_sae_to_dout | at most 15% | 4.64% | 10.4% | ff_1v95_85C | model | model against extracted leaves |
+| write_energy_column | at most 125 fJ | 116.2 fJ | 8.8 fJ | tt_1v80_25C | energy | extracted leaves |
 | sense_decision | at most 1 ns | 0.684 ns | 0.32 ns | ss_1v40_m40C | sense_amp | schematic |
 | precharge_restore | at most 4 ns | 2.77 ns | 1.23 ns | ss_1v40_m40C | precharge | schematic |
-| latch_after_wordline | at least 0.1 ns | 0.141 ns | 0.041 ns | ff_1v95_85C | column | extracted columns |
-| column_reads | at most 0 reads | 0 at all five corners | met | all | column | extracted columns |
-| early_sense_flips | at most 0 cells | 0 at all five corners | met | all | column | extracted columns |
-| column_mid_rail | at most 0 nodes | 0 at all five corners | met | all | column | extracted columns |
-| macro_mid_rail | at most 0 nodes | 0 at all five corners | met | all | macro | extracted columns |
+| latch_after_wordline | at least 0.1 ns | 0.270 ns | 0.170 ns | ff_1v95_85C | column | extracted leaves |
+| column_reads | at most 0 reads | 0 at all five corners | met | all | column | extracted leaves |
+| early_sense_flips | at most 0 cells | 0 at all five corners | met | all | column | extracted leaves |
+| column_mid_rail | at most 0 nodes | 0 at all five corners | met | all | column | extracted leaves |
+| macro_mid_rail | at most 0 nodes | 0 at all five corners | met | all | macro | extracted leaves |
 | skew rows (eight) | at least 0% | 24.3% (NMOS above typical at ff) | 24.3% | ff_1v95_85C | devices | schematic |
 
-In the same mismatch runs, which draw the re-sized amplifier's own mismatch, the lowest CVDD of any write was 1.081 V at 1.4 V, the reference column read every sample correctly with at least 1359 mV of bitline differential, and none of its cells flipped (printed as ref_flips and ref_sense_mv, judged by no row).
+In the same mismatch runs, which draw every device's mismatch including the sense amplifier's and the drawn decoder's and line drivers', the lowest CVDD of any write was 1.096 V at 1.4 V, the reference column read every sample correctly with at least 1355 mV of bitline differential, and none of its cells flipped (printed as ref_flips and ref_sense_mv, judged by no row).
 
 The sense_amp bench also decides the pair on floating 28 fF bitlines set by .ic, so that the amplifier's kickback shows. The following table gives its decision times, from sense enable at half VDD to dout at half VDD (schematic).
 
@@ -107,55 +107,72 @@ The amplifier's input pair is nfet_01v8_lvt at L 0.5 um because a shorter channe
 
 ## 3. Write and read energy
 
-Write energy is taken at tt_1v80_25C from 16 flipping writes of the energy bench, averaged over the writes, with both columns charged alike: each column's vdd pin, plus what the line drivers of its own control lines draw from their supplies, the column's sixteenth share of each line. The wordline (17.0 fJ) and din (11.6 fJ) are the same for both columns and are left out of the ratio. The following table gives the breakdown from the sign-off run of section 8 (extracted columns, schematic line drivers).
+Write energy is taken at tt_1v80_25C from 16 flipping writes of the energy bench, averaged over the writes, with both columns charged alike: each column's vdd pin, plus what the line drivers of its own control lines draw from their supplies, the column's sixteenth share of each line. Both columns' line drivers are drawn and extracted. The wordline (28.1 fJ) and din (11.7 fJ) are the same for both columns and are left out of the ratio. The following table gives the breakdown from the sign-off run of section 8.
 
 | Part, fJ a write | Assisted column | Reference column |
 |---|---|---|
-| Bitline restore (precharger) | 16.5 | 75.9 |
-| Write driver and cell supply (PS, PCS, CVDD) | 60.4 | 19.8 |
-| Cell flip (cell vdd pins) | -0.1 | 10.8 |
-| Data inverter | 5.3 | 6.9 |
+| Bitline restore (precharger) | 15.9 | 75.8 |
+| Write driver and cell supply (PS, PCS, CVDD) | 58.0 | 18.4 |
+| Cell flip (cell vdd pins) | 0.1 | 10.9 |
+| Data inverter | 5.3 | 7.0 |
 | Sense amplifier | 0.1 | 0.3 |
-| Core (vdd pins) | 82.3 | 113.7 |
-| Line pc (and pc_b) | 9.2 | 9.0 |
-| Line eq_b | 4.6 | |
-| Line cs (cs_o and cs_b) | 15.7 | 12.1 |
+| Core (vdd pins) | 79.3 | 112.3 |
+| Line pc (and pc_b) | 12.4 | 10.0 |
+| Line eq_b | 6.5 | |
+| Line cs (cs_o and cs_b) | 18.0 | 13.6 |
 | Line sae | 0.0 | 0.0 |
-| Lines | 29.5 | 21.1 |
-| Total | 111.8 | 134.7 |
+| Lines | 36.8 | 23.6 |
+| Total | 116.2 | 135.9 |
 
-The ratio is 0.830 against the limit of 0.70, a margin of -0.130. The lock records the row as out of reach with records 5 to 7 of doc/attempts, and it stays in signoff/pending, printed as unmet. Its best figure was 0.827, in the sign-off run of commit 8291e4a. The re-sized sense amplifier of this run takes load off both columns' bitlines, and the reference column, which restores a full bitline, gains about twice as much, so the ratio rose to 0.830 while the column's write fell from 113.6 to 111.8 fJ. On the vdd pins alone the ratio is 0.724. The charge that each line takes while it rises is printed beside the drivers' supply figure (pc 3.4 fJ, pc_b 3.7 fJ, eq_b 4.0 fJ, cs 8.9 fJ, cs_b 5.0 fJ for the assisted column).
+The ratio is 0.855 against the limit of 0.70, a margin of -0.155. The lock records the row as out of reach with records 5 to 7 of doc/attempts, and it stays in signoff/pending, printed as unmet. Its best figure was 0.827, with the line drivers from their schematics (sign-off run of commit 8291e4a), and 0.830 in the sign-off run of commit 2f973a9. The drawn line drivers add 7.3 fJ to the assisted column's lines and 2.6 fJ to the reference's, because the assisted column has two more lines (pc_b and eq_b) and the dummy row on the pc supply. On the vdd pins alone the ratio is 0.706. The charge that each line takes while it rises is printed beside the drivers' supply figure (pc 3.5 fJ, pc_b 3.8 fJ, eq_b 4.0 fJ, cs 8.8 fJ, cs_b 5.0 fJ for the assisted column).
 
 The row is out of reach with 16 cells on a bitline. With an ideal core and every line at its rising charge, the ratio would be 102.3 / 134.6 = 0.76 in the sign-off run of commit 8291e4a. The half bitline restore that charge sharing saves (39 fJ) stands against about 60 fJ that both columns spend alike (cell flip, data inverter, lines) and the column's two extra lines (pc_b and eq_b). doc/attempts holds the seven recorded attempts on this row.
 
-Read energy over 16 reads of a checkerboard is 139.2 fJ a column against 150.3 fJ for the reference column (ratio 0.926). The following table gives the read breakdown from the same run, with the sense amplifier split into its decision while sae is high and the precharge of its internal nodes after sae falls.
+Read energy over 16 reads of a checkerboard is 152.2 fJ a column against 151.9 fJ for the reference column (ratio 1.002). The following table gives the read breakdown from the same run, with the sense amplifier split into its decision while sae is high and the precharge of its internal nodes after sae falls.
 
 | Part, fJ a read | Assisted column | Reference column |
 |---|---|---|
-| Bitline restore (precharger) | 40.3 | 77.1 |
-| Write driver pin | 8.2 | 0.0 |
-| Sense amplifier, decision | 32.3 | 32.5 |
-| Sense amplifier, precharge | 24.8 | 22.0 |
+| Bitline restore (precharger) | 40.4 | 76.6 |
+| Write driver pin | 8.4 | 0.0 |
+| Sense amplifier, decision | 32.8 | 33.1 |
+| Sense amplifier, precharge | 24.7 | 21.9 |
 | Cells and data inverter | 0.0 | -0.2 |
-| Core (vdd pins) | 105.6 | 131.5 |
-| Line pc (and pc_b), with the dummy row | 19.1 | 9.0 |
-| Line eq_b | 4.7 | |
-| Line sae, decision and precharge | 9.8 (5.2 and 4.6) | 9.8 (5.2 and 4.6) |
-| Lines | 33.6 | 18.8 |
-| Total | 139.2 | 150.3 |
+| Core (vdd pins) | 106.3 | 131.4 |
+| Line pc (and pc_b), with the dummy row | 29.0 | 10.1 |
+| Line eq_b | 6.5 | |
+| Line sae, decision and precharge | 10.4 (5.5 and 4.9) | 10.4 (5.4 and 5.0) |
+| Lines | 45.8 | 20.5 |
+| Total | 152.2 | 151.9 |
 
-Three recorded attempts in doc/attempts (read_energy) brought the read from 178.2 fJ in the sign-off run of commit 8291e4a to 139.1 fJ: the amplifier sized for a pair that the precharger latch already drives to the rails, the latch's trigger moved to a dummy row (which added 6.9 fJ to the pc line), and the sae driver re-sized for the smaller amplifier.
+The half-VDD pair saves 36.2 fJ of bitline restore in a read, but the assisted column's lines take 25.3 fJ more than the reference's and its write driver pin 8.4 fJ. Most of the line difference is on the pc supply, which takes 29.0 fJ in a read against 12.4 fJ in a write: the dummy row that triggers the precharger latch, its select and enable nodes and the armed flag switch in reads only. With the line drivers from their schematics the same difference was 9.9 fJ (19.1 against 9.2 fJ, sign-off run of commit 2f973a9), so the drawn wiring of that path costs about 7 fJ a column in every read. Three recorded attempts in doc/attempts (read_energy) brought the read from 178.2 fJ in the sign-off run of commit 8291e4a to 139.1 fJ with the line drivers from their schematics.
 
 ## 4. Layout and area
 
-Both columns are drawn at a pitch of 1.84 um by one short Magic script each (`layout/column.tcl`, `layout/column_ref.tcl`) over the same cell array (`layout/cell_array.tcl`, cells mirrored in pairs that share contacts). The bitline pair runs in metal 2 over the 16 cells, CVDD is a rail of its own, the sense amplifier's input pair is one strip of four fingers in the order A B B A between two dummy polys, and the precharger and equalizer are mirrored about the column centre. Every control line crosses the column in one pitch. `make layout` writes build/layout/*.gds and runs Magic's DRC on each block. doc/plots/layout_png.py (`make plots`) draws each column whole in three strips (column.png, column_ref.png) and close views of two mirrored cells (column_cells.png, column_ref_cells.png) and of the periphery (column_periphery.png, column_ref_periphery.png), in the kit's colours with a layer legend.
+The macro is 45.30 um wide and 85.54 um tall (3875.0 um², 15.14 um² a bit). Its origin in the scripts is the lower left corner of column 0's cell array, and the LEF's origin is the macro's lower left corner, 12.90 um left of and 27.02 um below it. The 16 columns stand at a pitch of 1.84 um from x = 0, with their periphery (write driver and sense amplifier) below the array and the precharger above it. The row decoder lies left of the array (x -8.7 to 0, y 0 to 52.37), one NOR3, predriver and wordline driver in each 3.24 um cell row, so that each wordline enters the array on the cell's own wordline layer in line with its row. The line drivers lie below it, beside the column periphery (x -12.09 to 0, y -27.02 to 0), and meet cs_b, cs_o and sae_o where the columns carry them across their pitch. pc, pc_b and eq_b leave the drivers on met2 and climb over the decoder on met3 to the precharger's lines above the array. vdd and vss run on met3 straps across the array's n-tap and vss rows and on two met4 spines right of the array.
 
-The following table gives the drawn areas, as printed by `signoff run` on signoff/column.toml and signoff/column_ref.toml in the sign-off run of section 8. The bounding box includes the n-wells, which reach 0.335 um past the pitch on each side and overlap the neighbouring column's in the array.
+Each drawn block is one short Magic script in `layout/`. The columns share one cell array (`layout/cell_array.tcl`, cells mirrored in pairs that share contacts). The bitline pair runs in metal 2 over the 16 cells, CVDD is a rail of its own, the sense amplifier's input pair is one strip of four fingers in the order A B B A between two dummy polys, and the precharger and equalizer are mirrored about the column centre. Every column carries its own substrate taps and its own implant band, so that 16 of them tile at the pitch (doc/failures.rst, entry 16). `make layout` writes build/layout/*.gds and build/layout/macro.lef and runs Magic's DRC on each block.
 
-| Column | Bounding box | Area | Area per bit | DRC (KLayout deck, Magic full rules) | LVS |
-|---|---|---|---|---|---|
-| column | 2.51 by 85.54 um (pitch 1.84 um) | 214.71 um² | 13.42 um² | 0 errors | match |
-| column_ref | 2.51 by 81.54 um (pitch 1.84 um) | 204.67 um² | 12.79 um² | 0 errors | match |
+The following table gives every drawn block with its checks and its own row, as printed by `signoff run` in the sign-off run of section 8. DRC means zero errors in both the kit's KLayout deck and Magic's full rules.
+
+| Block | Configuration | Size (um) | Area (um²) | DRC | LVS | Row of its own | Worst figure |
+|---|---|---|---|---|---|---|---|
+| column | signoff/column.toml | 2.51 by 85.54 | 214.71 (13.42 a bit) | 0 errors | match | access_time at most 8 ns | 6.90 ns at ss (tt 5.17, ff 5.03), decoder and drivers from their schematics |
+| column_ref | signoff/column_ref.toml | 2.51 by 81.54 | 204.67 (12.79 a bit) | 0 errors | match | reference_read at most 0 | 0 |
+| control_driver_ref | signoff/column_ref.toml | 7.26 by 17.78 | 128.96 | 0 errors | match | | |
+| row_decoder | signoff/row_decoder.toml | 8.70 by 52.37 | 455.62 | 0 errors | match | wordline_rise at most 1.5 ns | 1.229 ns at ss (tt 0.499, ff 0.375); unselected wordlines at most 2.1% of VDD |
+| control_driver | signoff/control_driver.toml | 12.09 by 27.02 | 326.5 | 0 errors | match | break_before_make at least 0 ns | 0.046 ns at ff (tt 0.090, ss 0.367) |
+| macro | signoff/macro.toml | 45.30 by 85.54 | 3875.0 (15.14 a bit, goal at most 18) | 0 errors | match, flat | pattern at most 0 words | 0 at tt, ss and ff, flat extracted macro |
+
+The column bounding boxes include the n-wells, which reach 0.335 um past the pitch on each side and overlap the neighbouring column's in the array. The macro's LEF passes the sign-off tool's check (CLASS BLOCK, every pin on its own net's metal, all other metal under OBS). Its pins are given in the following table.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| a0, a1, a2, a3 | met1 | left, beside the decoder's predecoders |
+| din0 to din15, dout0 to dout15 | met2 | bottom, each under its column |
+| eq, wl_en, sae, cs, pre | met2 | bottom, under the line drivers |
+| vdd, vss | met4 | bottom, the two spines right of the array, which run the full height |
+
+doc/plots/layout_png.py draws each column whole in three strips (column.png, column_ref.png) and close views of two mirrored cells and of the periphery, and doc/plots/macro_png.py draws the whole macro (macro.png) and the corner where the decoder, the line drivers and the first columns meet (macro_corner.png), in the kit's colours (`make plots`).
 
 ## 5. Planted faults
 
@@ -163,10 +180,11 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 
 | Fault | Patch | Fails | Run | Figure with the fault |
 |---|---|---|---|---|
-| equalizer_open | precharge_cs without its equalizer | spec:access_time | column bench, ss_1v40_m40C | no valid output in the access (printed as 1000 ns), against 6.94 ns |
-| ps_wide | PS drawn 4.2 um wide in write_driver_cs and its layout | spec:write_energy_column | energy bench, tt_1v80_25C | 168.7 fJ against the limit of 125 fJ (111.8 fJ without the fault); the model's write energy at tt rose from 103.0 to 159.7 fJ in one model bench run on a patched copy, outside the sign-off run |
+| equalizer_open | precharge_cs without its equalizer | spec:access_time | column bench, ss_1v40_m40C | no valid output in the access (printed as 1000 ns), against 6.99 ns |
+| ps_wide | PS drawn 4.2 um wide in write_driver_cs and its layout; the fault builds the leaves only, since a column out of pitch can't be assembled | spec:write_energy_column | energy bench, tt_1v80_25C | 151.9 fJ against the limit of 125 fJ (116.2 fJ without the fault); the model's write energy at tt rose from 103.0 to 159.7 fJ in one model bench run on a patched copy of commit b098cf9, outside the sign-off run |
 | bitline_via | one bitline via left out of write_driver_cs's layout | lvs of signoff/column.toml | LVS | bl and blb unmatched, 81 nets in the layout against 80 in the schematic |
 | sae_early | sequencer.sv sets sense enable one cycle early, with the wordline | spec:sequencer_bench | sequencer testbench | 1601 failed checks |
+| wordline_open | macro.tcl leaves the last 0.3 um of wordline 5 off the decoder, a 0.155 um gap to the array | lvs of signoff/macro.toml | LVS of the flat macro | 982 nets in the layout against 981 in the schematic |
 
 The PS fault is aimed at the project row write_energy_column rather than at write_energy_ratio, because write_energy_ratio stands open (section 2), and a fault on a row that already fails would show nothing.
 
@@ -181,9 +199,11 @@ The following findings of block runs are not rows of the specification and stand
 | control_driver | The read flag that keeps the dummy row low in writes is a dynamic node. pre sets it, and it floats high for the 25 ns that pre is low in each access (cycles 0 to 4), where only a write's cs discharges it. The sequencer never holds pre low for longer, and reset and idle hold pre high. | column and energy benches; longer gaps not simulated |
 | column_mc | The mismatch bench keeps steps of up to 1 ns for its CPU budget, so its write time is read through a coarse grid and can move by 15% when the step changes (doc/failures.rst, entry 13). Every figure stays far below the 3 ns limit. | plain step trials of column_mc at snfp_1v40_m40C |
 | row_decoder | On the schematic, while VDD ramps through about 1 V, unselected wordlines rise to 67 mV (tt) and 80 mV (ss); once VDD is up they stay below 0.1 mV. | plain ngspice block runs |
-| crossings | The narrowest margin beyond the five corners is the precharger latch against the falling wordline at ff, 1.95 V and -40 C, 0.12 ns against 0.1 ns (doc/crossings.rst). | `make crossings` on commit b098cf9 |
+| minimum supply | With the drawn decoder and line drivers the model bench's minimum supply at ss and -40 C rose from 1.25 to 1.35 V, 50 mV under the specified 1.4 V (datasheet, section 7). The pattern still passes at 1.3 V at 0 C and 70 C. | model bench of the sign-off run of section 8 |
+| extraction | Every drawn block is extracted with capacitance only, so no figure includes a wire's resistance or a far-end delay along a wordline or a control line. | all benches |
+| crossings | The block benches beyond the five corners (doc/crossings.rst) passed on the drawn leaves. The narrowest margin is the precharger latch against the falling wordline at 1.95 V and -40 C, 0.215 ns at slow NMOS with fast PMOS against 0.1 ns. | `make crossings` on commit 1014497 |
 | sequencer | The setup slack at the slow Liberty corner is 0.020 ns at 200 MHz. The address and write data reach a and din at the start of cycle 1, not cycle 0, to keep the ports' enable off the slow path. | flow and sequencer benches of the sign-off run of section 8 |
-| model | The model's energies come from one write and one read of one word (103.0 and 138.7 fJ at tt), not from the energy bench's average over 16. | model bench of the sign-off run of section 8 |
+| model | The model's energies come from one write and one read of one word (107.5 and 151.6 fJ at tt), not from the energy bench's average over 16. | model bench of the sign-off run of section 8 |
 | control_driver | cs_o waits for eq_b, but eq_b does not wait for cs_o: eq must not rise while cs is high, which the sequencer never does (eq in cycles 1 and 2, cs in cycle 3). | by construction, not simulated |
 
 ## 7. Set-up and use
@@ -195,29 +215,35 @@ A fresh machine of the project's kind needs two commands:
 
 The project needs the sign-off tool `signoff`, together with ngspice (with d_cosim), Icarus Verilog, Verilator, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow under $FLOW_HOME, Tcl and the sky130A kit under $PDK_ROOT. `make plots` also needs Debian's gnuplot-nox, which it installs when missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending, which lists each row not yet met and each part not yet built. `.ci/run` installs the Debian packages that it uses, runs `make test` and prints signoff/pending.
 
-The leaf netlists in build/netlist are generated by `make netlist` from the schematics, the sequencer images in build/cosim by `make cosim`, the benches' cell states and sequences in build/stimulus by `make stimulus` (benches/stimulus.tcl, benches/macro_cells.tcl), and the layouts in build/layout by `make layout`. `make crossings` runs the block benches beyond the five corners (doc/crossings.rst), and `make model` runs the timed model's own testbench in Icarus and Verilator. The measurements that the benches share are command scripts in benches/measure, each tested by a deck of known answer in tests/cases (`make unit`). The model bench's own steps (reading figures from a log, the agreement of Icarus and Verilator, the sense path's decision-time fit, the minimum-supply search and the header it moves to each supply) run on given data as `tclsh benches/model.tcl STEP ...`, and `make unit` tests each with cases of known answer, swapped order and garbled input.
+The leaf netlists in build/netlist are generated by `make netlist` from the schematics, the sequencer images in build/cosim by `make cosim`, the benches' cell states and sequences in build/stimulus by `make stimulus` (benches/stimulus.tcl, benches/macro_cells.tcl), and the layouts in build/layout by `make layout`, which draws the leaves (`make leaves`) and then assembles build/layout/macro.gds with build/layout/macro.lef. `make crossings` runs the block benches beyond the five corners (doc/crossings.rst), and `make model` runs the timed model's own testbench in Icarus and Verilator. The measurements that the benches share are command scripts in benches/measure, each tested by a deck of known answer in tests/cases (`make unit`). The model bench's own steps (reading figures from a log, the agreement of Icarus and Verilator, the sense path's decision-time fit, the minimum-supply search and the header it moves to each supply) run on given data as `tclsh benches/model.tcl STEP ...`, and `make unit` tests each with cases of known answer, swapped order and garbled input.
 
 ## 8. Runs
 
-The following table gives the CPU time of the sign-off run that made every figure in this document: `.ci/run` on a clean clone of commit 2f973a9 with an empty HOME, on eight cores shared with other jobs, one ngspice thread a run. The run took 23.0 minutes of wall time and 127.3 CPU-minutes in all (user and system time of `.ci/run` and its children, from `/usr/bin/time`). The split by bench was sampled every 2 s from the process table, grouping each process by its run folder. A fault's run is counted with the bench that it reruns. Processes outside a run folder or shorter than 2 s (the flow's steps, the Verilator builds, the sequencer benches) make up the rest of the sum.
+The following table gives the CPU time of the sign-off run that made every figure in this document: `.ci/run` on a clean clone of commit 1014497 with an empty HOME, on eight cores, one ngspice thread a run. The run took 29.6 minutes of wall time and 153.0 CPU-minutes in all (user and system time of `.ci/run` and its children, from `/usr/bin/time`). The split by bench was sampled every 2 s from the process table, grouping each process by its run folder. A fault's run is counted with the bench that it reruns. Processes outside a run folder or shorter than 2 s (the flow's steps, the Verilator builds, the sequencer benches) make up the rest of the sum.
 
 | Configuration | Bench or check | Runs | CPU-minutes of one run | CPU-minutes in all |
 |---|---|---|---|---|
-| column | DRC, LVS, extraction, bitline_via fault (LVS) | 1 each | under 0.1 | 0.1 |
-| column | column, extracted column | 3 | 0.37 | 1.1 |
-| column_ref | DRC, LVS, extraction | 1 each | under 0.1 | under 0.1 |
-| column_ref | column, extracted column | 3 | 0.40 | 1.2 |
-| vassist_sram | macro | 7 | 4.1 | 28.4 |
-| vassist_sram | power | 1 | 1.8 | 1.8 |
-| vassist_sram | column, and the equalizer_open fault | 6 | 0.48 | 2.9 |
-| vassist_sram | energy, and the ps_wide fault | 2 | 3.4 | 6.8 |
-| vassist_sram | column_mc | 60 | 1.2 | 71.9 |
-| vassist_sram | model | 5 | 1.6 | 8.2 |
-| vassist_sram | sense_amp, precharge, devices | 15 | under 0.1 | 0.2 |
-| all | netlists, stimulus, layout, unit tests, flow, sequencer and sae_early fault | | | 4.8 |
-| | Sum | | | 127.3 |
+| column | DRC, LVS, extraction, bitline_via fault (LVS) | 1 each | under 0.1 | under 0.1 |
+| column | column, extracted column | 3 | 0.42 | 1.3 |
+| column_ref | DRC, LVS, extraction of the column and its line drivers | 1 each | under 0.1 | under 0.1 |
+| column_ref | column, extracted column | 3 | 0.53 | 1.6 |
+| row_decoder | DRC, LVS, extraction | 1 each | under 0.1 | under 0.1 |
+| row_decoder | row_decoder, 16 extracted columns as load | 3 | 0.46 | 1.4 |
+| control_driver | DRC, LVS, extraction | 1 each | under 0.1 | under 0.1 |
+| control_driver | control_driver, 16 extracted columns as load | 3 | 0.77 | 2.3 |
+| macro | DRC, LVS, LEF, extraction, wordline_open fault (LVS) | 1 each | under 0.1 | 0.1 |
+| macro | pattern on the flat extracted macro | 3 | 5.3 | 16.0 |
+| vassist_sram | macro | 7 | 4.4 | 30.7 |
+| vassist_sram | power | 1 | 1.9 | 1.9 |
+| vassist_sram | column, and the equalizer_open fault | 6 | 0.90 | 5.4 |
+| vassist_sram | energy, and the ps_wide fault | 2 | 5.0 | 9.9 |
+| vassist_sram | column_mc | 60 | 1.03 | 61.5 |
+| vassist_sram | model | 5 | 2.9 | 14.6 |
+| vassist_sram | sense_amp, precharge, devices | 15 | under 0.1 | 0.3 |
+| all | netlists, stimulus, layout, unit tests, flow, sequencer and sae_early fault | | | 5.9 |
+| | Sum | | | 153.0 |
 
-Half of the sum is about 64 minutes, under the 100 minutes that two cores have inside CI's 120, and no run takes more than 30 minutes. The model bench's CPU time doubled with the 0.2 ns steps of its decoder and column runs (doc/failures.rst, entries 13 and 14), and its time-out is 10 minutes. The column_mc samples keep their 1 ns step cap for the budget.
+Half of the sum is about 77 minutes, under the 100 minutes that two cores have inside CI's 120, and no run takes more than 30 minutes. The drawn decoder and line drivers made every bench that simulates them slower, and the mismatch samples run on KLU, which took a third off each sample with the same figures (a nominal run at snfp_1v40_m40C, 84 against 58 CPU-seconds). The model bench's CPU time grew with the 0.2 ns steps of its decoder and column runs (doc/failures.rst, entries 13 and 14), and its time-out is 10 minutes.
 
 ## 9. Documents
 
