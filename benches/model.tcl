@@ -637,6 +637,7 @@ proc column_deck {title accesses measures stop} {
 
 .control
 save v(vdd) v(wl3) v(wl12) v(sae) v(dout0) v(xcol0.xcell3_q) v(xcol0.xcell3_qb)
++ v(xcol0.bl) v(xcol0.blb)
 + v(xcol0.xcell12_q) v(xcol0.xcell12_qb)
 run
 let failed = 0
@@ -682,7 +683,12 @@ print access_ns sae_to_dout_ns read_wrong failed"
 # At each supply word 3 is written 0 and word 12 written 1, each flipping its
 # cell, and both are read.  The lowest supply at which both writes complete
 # and both reads are right is the minimum; the search stops at the first
-# supply that fails, or at 0.8 V.
+# supply that fails, or at 0.8 V.  At that first failing supply the run
+# names what failed: a write that did not complete, a cell flipped by its
+# read, a read wrong at capture that comes right before the access ends
+# (timing), or a read still wrong then, and of those how many had the
+# bitline pair right while sae was high, so that the sense amplifier and
+# not the cell or the precharger latch failed.  vmin_below keeps the counts.
 
 set vmin_top    1.4
 set vmin_step   0.05
@@ -693,14 +699,57 @@ proc vmin_passes {supply} {
 let read_wrong = 0
 benches/measure/write_time wl3 xcol0.xcell3_q xcol0.xcell3_qb [access_start 0] [access_start 1] \$&supply
 benches/measure/write_time wl12 xcol0.xcell12_qb xcol0.xcell12_q [access_start 1] [access_start 2] \$&supply
+let write_failures = failed
 "
     foreach {n data} {2 0 3 1} {
         set capture [nanoseconds [expr {$::first + $n * $::access + 30e-9}]]
         append measures "benches/measure/read_output dout0 $capture $data \$&supply\n"
     }
+    append measures "let read_flips = 0
+let late_reads = 0
+let pair_right_reads = 0
+let cause_half = 0.5 * supply
+let bitline_pair = v(xcol0.bl) - v(xcol0.blb)
+"
+    foreach {n data node} {2 0 xcol0.xcell3_q 3 1 xcol0.xcell12_q} {
+        set before [access_start $n]
+        set after  [nanoseconds [expr {$::first + ($n + 1) * $::access - 1e-9}]]
+        set capture [nanoseconds [expr {$::first + $n * $::access + 30e-9}]]
+        set late    [nanoseconds [expr {$::first + $n * $::access + 39e-9}]]
+        set sensed  [nanoseconds [expr {$::first + $n * $::access + 24.5e-9}]]
+        append measures "let cell_before$n = -1e30
+let cell_after$n = -1e30
+let dout_capture$n = -1e30
+let dout_late$n = -1e30
+meas tran cell_before$n find v($node) at=$before
+meas tran cell_after$n find v($node) at=$after
+meas tran dout_capture$n find v(dout0) at=$capture
+meas tran dout_late$n find v(dout0) at=$late
+if cell_before$n = -1e30 or cell_after$n = -1e30 or dout_capture$n = -1e30 or dout_late$n = -1e30
+  let failed = failed + 1
+else
+  if (cell_before$n gt cause_half) ne (cell_after$n gt cause_half)
+    let read_flips = read_flips + 1
+  end
+  if ((dout_capture$n gt cause_half) ne $data) and ((dout_late$n gt cause_half) eq $data)
+    let late_reads = late_reads + 1
+  end
+end
+let pair$n = -1e30
+meas tran pair$n find bitline_pair at=$sensed
+if pair$n = -1e30
+  let failed = failed + 1
+else
+  if ((pair$n gt 0) eq $data) and ((dout_late$n gt cause_half) ne $data)
+    let pair_right_reads = pair_right_reads + 1
+  end
+end
+"
+    }
     append measures "let column_errors = failed + read_wrong
+let wrong_reads = read_wrong - late_reads
 let failed = 0
-print column_errors write_worst_ns failed"
+print column_errors write_worst_ns write_failures read_flips wrong_reads late_reads pair_right_reads failed"
     set name vmin_[format %.2f $supply]
     set saved $::header
     set ::header [header_at $supply]
@@ -710,7 +759,14 @@ print column_errors write_worst_ns failed"
     } log]
     set ::header $saved
     if {$status} { error $log }
-    return [expr {[figure $log column_errors] == 0}]
+    if {[figure $log column_errors] == 0} {
+        return 1
+    }
+    set ::vmin_below [dict create below_v $supply]
+    foreach name {write_failures read_flips wrong_reads late_reads pair_right_reads} {
+        dict set ::vmin_below below_$name [figure $log $name]
+    }
+    return 0
 }
 
 # PASSES is the command that tries one supply; the supplies tried are kept
@@ -907,6 +963,7 @@ set high [dict get $bitline high_level]
 set low  [dict get $bitline low_level]
 lassign [sense_run $high $low] sense_ns small_ns cm_ns latch_ns
 lassign [energy_run] write_fj read_fj write_ns
+set vmin_below {}
 set vmin_v [minimum_supply vmin_passes]
 
 set differential [expr {$high - $low}]
@@ -952,3 +1009,12 @@ puts [format "sae_error_pct = %.3f" [error_pct [dict get $model sae_to_dout_ns] 
 puts [format "write_fj = %.4g" [dict get $model write_fj]]
 puts [format "read_fj = %.4g" [dict get $model read_fj]]
 puts [format "vmin_v = %.3f" [dict get $model vmin_v]]
+
+# What failed one step below the minimum
+if {[dict size $vmin_below] == 0} {
+    puts "minimum supply: no failure down to $vmin_bottom V"
+} else {
+    dict for {name value} $vmin_below {
+        puts [format "%s = %g" $name $value]
+    }
+}
