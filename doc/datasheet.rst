@@ -82,7 +82,7 @@ captured from dout at the edge that ends cycle 5.
 Access time runs from the wordline rising through half VDD to dout crossing
 half VDD towards its new value, the worse of both polarities.  The following
 table gives it for the drawn column at each corner, from the column bench of
-the sign-off run of commit 1014497 (every leaf extracted), with the read
+the sign-off run of commit 17b97f0 (every leaf extracted), with the read
 after 200 ns of idle and the time by which the precharger latch follows the
 wordline's fall.
 
@@ -110,7 +110,7 @@ ss, 1.4 V and -40 C (wordlines, bitlines, CVDD, sense enable and dout).
 
 The following table gives every row of the specification with its limit,
 its worst figure over its corners and the margin.  All figures are from the
-sign-off run of commit 1014497 (`.ci/run` on a clean clone).  "Extracted"
+sign-off run of commit 17b97f0 (`.ci/run` on a clean clone).  "Extracted"
 means every drawn leaf from its layout, capacitance only: both columns, the
 row decoder and the line drivers.
 
@@ -150,7 +150,7 @@ flipping writes at tt, 1.8 V and 25 C.  Both columns are charged alike, and
 both columns' line drivers are drawn and extracted.  The wordline and din
 energies are the same for both columns and are left out.  The following
 table gives the breakdown from the energy bench of the sign-off run of
-commit 1014497.
+commit 17b97f0.
 
 .. csv-table::
    :header: "Part, fJ a write", Assisted column, Reference column
@@ -224,7 +224,7 @@ corner (1.4 V), every transistor's mismatch drawn, the sense amplifier's
 and the drawn decoder's and line drivers' included, writes every cell to
 its inverse and reads it back, after 16 writes that set the starting
 checkerboard.  The following table gives the range over the samples of
-the sign-off run of commit 1014497 (extracted).
+the sign-off run of commit 17b97f0 (extracted).
 
 .. csv-table::
    :header: Figure, slow NMOS fast PMOS -40 C, fast NMOS slow PMOS 85 C
@@ -245,24 +245,34 @@ of bitline differential, and none of its cells flipped.
 The model bench searches, at each corner's process and temperature, the
 lowest supply in 50 mV steps down from 1.4 V at which the drawn column
 writes and reads both polarities (short transistor runs of the extracted
-leaves).  The following table gives the result of the sign-off run of
-commit 1014497.  The figure feeds the model, whose output goes unknown
-below it.
+leaves).  At the first supply that fails it names what failed: a write
+that does not complete, a cell flipped by its read, a read that comes
+right only after capture (timing), or a read still wrong at the end of the
+access, and for a wrong read whether the bitline pair had the right sign
+while sae was high.  The following table gives the result of the sign-off
+run of commit 17b97f0.  The minimum feeds the model, whose output goes
+unknown below it.
 
 .. csv-table::
-   :header: Corner, Minimum supply (V)
+   :header: Corner, Minimum supply (V), One step below, What failed there
 
-   "tt, 25 C", 1.15
-   "ss, -40 C", 1.35
-   "ff, 85 C", 1.00
-   "slow NMOS, fast PMOS, -40 C", 1.20
-   "fast NMOS, slow PMOS, 85 C", 1.05
+   "tt, 25 C", 1.15, 1.10, "read, pair right (-0.60 and +0.58 V), dout never moves"
+   "ss, -40 C", 1.35, 1.30, "read, pair right (-0.77 and +0.73 V), dout never moves"
+   "ff, 85 C", 1.00, 0.95, "read, pair right (-0.52 and +0.49 V), dout never moves"
+   "slow NMOS, fast PMOS, -40 C", 1.20, 1.15, "read, pair right (-0.69 and +0.66 V), dout never moves"
+   "fast NMOS, slow PMOS, 85 C", 1.05, 1.00, "read, pair right (-0.45 and +0.44 V), dout never moves"
 
-With the decoder and the line drivers from their schematics the slow
-corner's minimum was 1.25 V (sign-off run of commit 2f973a9).  The drawn
-blocks' wiring slows the wordline and the dummy row, and at ss and -40 C
-the search now stops 50 mV under the specified 1.4 V.  The stretch row's
-pattern passes at 1.3 V at 0 C and 70 C on the whole macro.
+At every corner both writes complete, no cell flips and the bitline pair
+is right by about half the supply while sae is high, but dout keeps its
+value through the whole access: the sense amplifier makes no decision
+on a pair that the precharger latch has driven only about halfway to the
+rails.  The minimum supply is therefore set by the sense path, not by read
+stability or writability, so a read assist on the wordline is not expected
+to lower it.  With the decoder and the line drivers from their schematics
+the slow corner's minimum was 1.25 V (sign-off run of commit 2f973a9).
+With the drawn blocks it is 1.35 V at ss and -40 C, 50 mV under the
+specified 1.4 V; the cause of that 100 mV rise was not traced.  The
+stretch row's pattern passes at 1.3 V at 0 C and 70 C on the whole macro.
 
 .. image:: plots/model.png
 
@@ -289,7 +299,7 @@ on met3 to the precharger's lines, and vdd and vss run on met3 straps
 across the array and on two met4 spines right of it.  Each block is one
 short Magic script, and the columns share one array of bitcells mirrored
 in pairs.  The following table gives the drawn blocks with the areas and
-checks printed by the sign-off run of commit 1014497.
+checks printed by the sign-off run of commit 17b97f0.
 
 .. csv-table::
    :header: Block, Size (um), Area (um2), DRC, LVS
@@ -333,7 +343,7 @@ one write and one read for the energies, the minimum-supply search), runs
 the model in both simulators, and compares it with a separate read run of
 the drawn column's transistors, which supplies no parameter.  The
 following table gives the parameters and the comparison from the sign-off
-run of commit 1014497 (every leaf extracted).
+run of commit 17b97f0 (every leaf extracted).
 
 .. csv-table::
    :header: Parameter, tt 1.8 V 25 C, ss 1.4 V -40 C, ff 1.95 V 85 C, snfp 1.4 V -40 C, fnsp 1.4 V 85 C
@@ -380,7 +390,7 @@ output for an unknown or floating value in reset and after it.  The stock
 OpenROAD flow (flow/run.tcl) places and routes the sequencer on
 sky130_fd_sc_hd at 200 MHz, timed at the ss_n40C_1v40 and ff_n40C_1v95
 Liberty corners with a 5% derate.  The following table gives the results
-of the sign-off run of commit 2f973a9.
+of the sign-off run of commit 17b97f0.
 
 .. csv-table::
    :header: Figure, Limit, Result
@@ -404,7 +414,7 @@ moves only after a sense enable that the sequencer launches.
 
 Each planted fault is a patch in tests/faults, applied by the sign-off run
 to a copy of the project.  The following table gives what caught each in
-the sign-off run of commit 1014497.
+the sign-off run of commit 17b97f0.
 
 .. csv-table::
    :header: Fault, Caught by, Figure with the fault
